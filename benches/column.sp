@@ -1,0 +1,74 @@
+* Tahsel column bench: reads 0, 1, 1, 0 on one column of group 0
+* -----------------------------------------------------------------------------
+* column.sp    One column's read path, four reads
+* -----------------------------------------------------------------------------
+* Column 0 of group 0 holds its only absent cell in row 3, so word 12 reads 1
+* against 15 leaking present cells and word 0 reads 0. The sources stand in
+* for the sequencer's flops, with their clock-to-output after each edge.
+
+.include ../netlist/power_header.spice
+.include ../netlist/row_decoder.spice
+.include ../netlist/phase_gen.spice
+.include ../netlist/column_select.spice
+.include ../netlist/share_network.spice
+.include ../netlist/reference.spice
+.include ../netlist/sense_amp.spice
+.include ../netlist/output_latch.spice
+.include ../netlist/array_slice_g0.spice
+.include ../netlist/array_slice_g1.spice
+.include ../netlist/array_slice_g2.spice
+.include ../netlist/array_slice_g3.spice
+.include ../netlist/group_slice_g0.spice
+.include ../netlist/group_slice_g1.spice
+.include ../netlist/group_slice_g2.spice
+.include ../netlist/group_slice_g3.spice
+.include column_stimulus.spice
+
+Vsupply VDD 0 {vdd}
+
+* ------------------------------------------------------------------ read path
+Xheader HDR_ON CLAMP VDDG CLAMPD VDD 0 power_header
+Xphase CLK RD1 RD1N RD2 RD2N RA0 RA1 PRE PREB CS0RST CS0PRE SHARE SHAREB
++ CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR
++ SPLIT SPLITB SAE WLEN VDDG 0 phase_gen
+Xdecoder RA2 RA3 RA4 RA5 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10
++ WL11 WL12 WL13 WL14 WL15 VDDG 0 row_decoder
+Xg0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
++ CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD DOUT0 VDD VDDG 0 group_slice_g0
+
+* ------------------------------------------------------------------ the other groups as load
+Xg1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
++ CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD DOUT1 VDD VDDG 0 group_slice_g1
+Xg2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
++ CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD DOUT2 VDD VDDG 0 group_slice_g2
+Xg3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
++ CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD DOUT3 VDD VDDG 0 group_slice_g3
+Cload0 DOUT0 0 20f
+Cload1 DOUT1 0 20f
+Cload2 DOUT2 0 20f
+Cload3 DOUT3 0 20f
+
+.tran 0.2n 212n
+
+* ------------------------------------------------------------------ figures
+* Reads start at 50, 90, 130 and 170 ns; each sense edge is one clock later.
+.meas tran dout_a FIND v(DOUT0) AT=89.9n
+.meas tran dout_b FIND v(DOUT0) AT=129.9n
+.meas tran dout_c FIND v(DOUT0) AT=169.9n
+.meas tran dout_d FIND v(DOUT0) AT=209.9n
+.meas tran gbl_a FIND v(xg0.gbl) WHEN v(SAE)='vdd/2' RISE=1
+.meas tran gbl_b FIND v(xg0.gbl) WHEN v(SAE)='vdd/2' RISE=2
+.meas tran gbl_c FIND v(xg0.gbl) WHEN v(SAE)='vdd/2' RISE=3
+.meas tran gbl_d FIND v(xg0.gbl) WHEN v(SAE)='vdd/2' RISE=4
+.meas tran ref_a FIND v(xg0.cs0r) WHEN v(SAE)='vdd/2' RISE=1
+.meas tran ref_b FIND v(xg0.cs0r) WHEN v(SAE)='vdd/2' RISE=2
+.meas tran ref_c FIND v(xg0.cs0r) WHEN v(SAE)='vdd/2' RISE=3
+.meas tran ref_d FIND v(xg0.cs0r) WHEN v(SAE)='vdd/2' RISE=4
+.meas tran misreads PARAM='(dout_a > vdd/2) + (dout_b < vdd/2) + (dout_c < vdd/2) + (dout_d > vdd/2)'
+.meas tran margin_one_mv PARAM='1000 * min(gbl_b - ref_b, gbl_c - ref_c)'
+.meas tran margin_zero_mv PARAM='1000 * min(ref_a - gbl_a, ref_d - gbl_d)'
+.end

@@ -1,0 +1,33 @@
+* Tahsel read bench: wake, 64 back-to-back reads, power down, wake, one read
+* -----------------------------------------------------------------------------
+* read.sp    Whole-macro read of the mixed pattern
+* -----------------------------------------------------------------------------
+
+.include ../netlist/tahsel_macro.spice
+.include read_stimulus.spice
+
+Vsupply VDD 0 {vdd}
+Xdut CLK PD RD A0 A1 A2 A3 A4 A5 DOUT0 DOUT1 DOUT2 DOUT3 VDD 0 tahsel_macro
+
+* companion chip inputs on the outputs
+Cload0 DOUT0 0 20f
+Cload1 DOUT1 0 20f
+Cload2 DOUT2 0 20f
+Cload3 DOUT3 0 20f
+
+.tran 0.2n 2850n
+
+.control
+set num_threads=1
+* ngspice drops trtol to 1 for the whole circuit when XSPICE devices are
+* present, which triples the run; the bridges' 200 ps edges need no more.
+set xtrtol=7
+save v(clk) v(pd) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) i(vsupply)
+save v(xdut.pre) v(xdut.share) v(xdut.split) v(xdut.sae)
+save v(xdut.xg0.gbl) v(xdut.xg1.gbl) v(xdut.xg2.gbl) v(xdut.xg3.gbl)
+save v(xdut.xg0.cs0r) v(xdut.xg1.cs0r) v(xdut.xg2.cs0r) v(xdut.xg3.cs0r)
+run
+set filetype=binary
+write read.raw
+.endc
+.end

@@ -1,0 +1,100 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst    Design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+====================
+Tahsel design notes
+====================
+
+Each note records a failure met while the blocks were designed, its cause and
+the fix now in the netlist. Figures come from schematic simulations with
+``signoff sim``.
+
+1. Sense amplifier
+==================
+
+1.1 Standard-threshold stack did not decide at slow
+---------------------------------------------------
+With tail, input pair and cross-coupled PMOS all of standard threshold, the
+latch never resolved 0.57 V against 0.45 V at ss, 1.5 V, -40 C. The standard
+PMOS threshold is about 1.09 V there, so the stack had no headroom. The tail
+and the cross-coupled PMOS are now low-threshold devices.
+
+1.2 Low-threshold input pair missed the offset target
+-----------------------------------------------------
+A low-threshold input pair gave 13.6 mV of offset sigma over 20 samples. The
+kit's matching coefficient of pfet_01v8_lvt is about twice that of pfet_01v8.
+The input pair is standard threshold again.
+
+1.3 Input pair at L = 0.35 um failed every 1 read at slow
+---------------------------------------------------------
+The reference input sits near V_CS/2, where a long standard PMOS has too
+little gate drive at ss and -40 C. The input devices use L = 0.15 um (threshold
+about 0.97 V) with W = 10 um a side, which also sets the offset area.
+
+1.4 Latch offset
+----------------
+The cross-coupled pair added about 5 mV to the input pair's offset (8.3 mV
+sigma in all). A larger cross-coupled pair brought it to 6.75 mV over 100
+samples at tt.
+
+1.5 DOUT driver leakage while down
+----------------------------------
+The standard-threshold PMOS of the isolated DOUT driver leaked 27.6 nA a bit at
+ff, 85 C, about half of the standby budget over four bits. Both driver PMOS are
+now high-threshold devices (0.02 nA).
+
+1.6 Offset search passed an undecided step
+------------------------------------------
+The first offset deck took a step where neither output fired as a decision.
+The deck now reads OUT, OUTB and VDDG at the end of each step and stops without
+a figure when the outputs are less than half a supply apart.
+
+2. Share network and reference
+==============================
+
+2.1 Transmission gates stall near V_CS
+--------------------------------------
+A DC conductance sweep of one regular-threshold transmission gate at ss and
+-40 C bottoms out at 0.21 uS near 0.8 V at 1.5 V, and 0.07 uS near 0.7 V at
+1.4 V. At 1.5 V V_CS lies above that zone, but at 1.4 V the share ended 9.3 mV
+(data) and 13.7 mV (reference) apart and the split was 21.6 mV short. The
+select, share and split gates are low-threshold devices, whose worst
+conductance is 7.4 uS at 1.4 V.
+
+2.2 REF above half of V_CS
+--------------------------
+CS0R carried the junctions of its reset, precharge and share devices, which
+CS1R lacked, so REF sat 3.6 to 5.9% above V_CS/2. CS1R now carries tied-off
+copies of each device on CS0R, with one diffusion on the node and the other on
+VSS. Copies with both diffusions on CS1R counted the junction twice and put REF
+0.6 to 1.3% low. A low-threshold PMOS copy with both ends on VDDG leaked
+367 nA at fast and raised CS1R by 130 mV.
+
+2.3 Charge injection of the share gates
+---------------------------------------
+Low-threshold share gates of W = 1 um put +42 mV (tt) and +76 mV (fast) on
+GBL when share turned off. Minimum 0.42 um devices bring it to +20 and +36 mV,
+and in both reads the injection widens the sense difference.
+
+2.4 Mismatch of the CS0 precharge level
+---------------------------------------
+A 1/0.15 NMOS precharge gave V_S0 a mismatch sigma of 18.9 mV at slow, since
+the device ends PRE in subthreshold. A 2/0.5 device brings it to 3.9 mV and the
+REF error sigma from 1.1% to 0.28%.
+
+2.5 CS1R discharge left charge on the split node
+------------------------------------------------
+A CS1R discharge device of 2/0.5 left -80 mV on CS1R when PRE fell, and REF came
+out 6.7% low. The discharge device is minimum size, with a tied-off copy of it
+on CS0R's side of the replica.
+
+3. Benches
+==========
+
+3.1 Whole-macro transient too slow at a 20 ps step
+--------------------------------------------------
+With a 20 ps maximum step and reltol of 1e-4, the column bench took 134 s for
+212 ns, which puts the 2.85 us read bench far beyond eight minutes. The benches
+now run with the default tolerances and a 0.2 ns maximum step, where the
+column bench takes 41 s and the margins move by less than 15 mV.

@@ -1,0 +1,123 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    Faults found in the plan, and their cover
+.. ---------------------------------------------------------------------------
+
+=============================
+Tahsel design review findings
+=============================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases by hand and reported only faults that they could
+show. The table below lists each fault with its failing case, its severity, the
+fix carried by the design and the test or run that covers it. A second reading
+of the plan added the cases S1 to S3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 27 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At the sense edge phase_gen still sees RD1 high with CLK high for one
+       clock-to-output, so PRE pulses and drains the GBL of a 1 read, and SPLIT
+       and SAE fire again at the next edge.
+     - blocks every read row
+     - RD1N and RD2N, copies taken at the falling edge. PRE is CLK RD1 !RD1N,
+       SHARE is !CLK RD1, SPLIT and SAE come from CLK RD2 !RD2N, with gate
+       delays for the non-overlap. The d_cosim bridges carry the slow
+       clock-to-output.
+     - ``benches/read.sp`` at every corner: back-to-back reads, with the phase
+       gaps and the PRE and SAE pulse counts printed
+   * - R2
+     - Ccol sat on GBL while PRE discharged GBL, so the PMOS precharge fought
+       the discharge device (about 360 uW) and Ccol never reached VDD.
+     - blocks read rows and active power
+     - GBL is the Ccol node and is precharged with it. Only the bit lines are
+       discharged. The dummy side is built the same way.
+     - ``benches/read.sp`` at tt (power_uw, margins)
+   * - R3
+     - The reference gate sat on CS0_r and the data gate on a discharged node,
+       and the dummy had one select against four, so REF landed 100 to 320 mV
+       above half of the data side's V_CS at fast.
+     - erodes margin_one
+     - The reference is a load replica: the dummy column has its own four
+       selects with three held off, and gate-only copies of the sense input
+       device sit on GBL_r, CS0_d and CS1_r.
+     - ``benches/read.sp`` and ``benches/column.sp`` margins at every corner;
+       the model's REF error per corner is not built yet
+   * - R4
+     - With two 1 reads in a row, V_CS lies above what the NMOS precharge
+       reaches, so CS0_d keeps the old V_CS while CS0_r restarts, and the data
+       side drifts with history.
+     - erodes margin, breaks model agreement
+     - CS0_d and CS0_r are reset to ground at the start of every precharge
+       (CS0RST) and then charged through the NMOS.
+     - ``benches/column.sp`` reads 0, 1, 1, 0; the read order holds a 1 after a
+       0 and a 1 after a 1 in every group (``tests/test_stimulus.py``)
+   * - R5
+     - A 3.3 um MIM square is 20.0 fF at the low-capacitance corner and
+       18.7 fF at the res-high, cap-low crossing, below the 20 fF floor.
+     - misses the capacitor floor at a crossing
+     - 3.5 um squares.
+     - capacitor values per corner in the model bench, not built yet; the
+       crossing targets are not built yet
+   * - R6
+     - At 45% or 55% duty a half clock is 9 ns, while the plan gave 10 ns to
+       precharge and to share.
+     - erodes margin
+     - Each phase with its gaps fits 8.5 ns at slow.
+     - duty-cycle crossing targets, not built yet
+   * - R7
+     - With PD released just after a rising edge, the first read is out 4.2
+       clocks after the PD pin.
+     - definition
+     - The wake count runs from the rising edge that samples PD low, and the
+       pin table gives PD's timing to that edge.
+     - ``benches/read.sp`` prints wake_clocks and the time from the PD pin
+       with PD released before and after an edge
+   * - R8
+     - Down at fast with CLK running, the always-on sequencer flops draw about
+       13 uA, which no bench sees because d_cosim draws no supply current.
+     - standby current in silicon
+     - The sequencer's flops are clocked by CLK OR PD.
+     - ``benches/powerdown.sp``; the standby figure leaves the sequencer out
+       until its gate netlist exists
+   * - R9
+     - About 310 ngspice runs, three whole-macro reads, a flow and fault reruns
+       come to 190 to 220 CPU minutes against 240.
+     - erodes the 30 minute aim
+     - Short column deck, the offset search inside one run a sample, faults
+       aimed at short benches.
+     - ``.ci/run`` prints the time of every step
+   * - S1
+     - At 1.5 V, ss, -40 C both halves of a regular-threshold transmission
+       gate turn off near V_CS, so BL, GBL and CS0 stall apart and the read
+       looks better than the model predicts.
+     - breaks model agreement
+     - See section 2.
+     - see section 2
+   * - S2
+     - RD and A have no hold time at the CLK pin. The companion chip's flops
+       change A about 0.2 ns after CLK, while the sequencer's flops see the
+       edge later through CLK OR PD and a clock tree, so at fast the next word
+       is read.
+     - wrong word at fast in silicon
+     - The pin table states setup and hold for RD and A, with hold at most
+       0 ns at the CLK pin. The flow must be constrained with that minimum
+       input delay and a propagated clock.
+     - the flow is not built yet, so this case stays on the pending list
+   * - S3
+     - No configuration requires DRC, LVS or the extracted netlist of the drawn
+       group, so a layout error or extracted wiring that costs margin would
+       pass.
+     - read rows not judged on the layout
+     - A configuration of kind analog for group_slice_g0, running the full
+       read with the extracted group at all three corners.
+     - not built yet; on the pending list until the group is drawn

@@ -1,0 +1,1 @@
+"""Tahsel mask ROM macro: contents, netlist generation and bench measurements."""

@@ -1,0 +1,56 @@
+# -----------------------------------------------------------------------------
+# test_stimulus.py    Read order and pin sources of the read bench
+# -----------------------------------------------------------------------------
+
+from pathlib import Path
+
+from tahsel import stimulus
+from tahsel.contents import read_contents
+
+
+def test_order_reads_every_word_once():
+    assert sorted(stimulus.read_order()) == list(range(64))
+
+
+def test_order_flips_all_six_address_bits_once():
+    order = stimulus.read_order()
+    assert any(a ^ b == 0b111111 for a, b in zip(order, order[1:]))
+
+
+def test_order_reads_one_after_zero_and_after_one_in_a_group():
+    words = read_contents("tests/cases/mixed_pattern.hex")
+    order = stimulus.read_order()
+    for group in range(4):
+        pairs = {((words[a] >> group) & 1, (words[b] >> group) & 1) for a, b in zip(order, order[1:])}
+        assert (0, 1) in pairs and (1, 1) in pairs, group
+
+
+def test_plan_reads_on_alternate_edges_after_wake():
+    reads, wakes = stimulus.plan()
+    assert reads[0].sense_edge == stimulus.WAKE_EDGE + 3
+    assert all(b.sense_edge - a.sense_edge == 2 for a, b in zip(reads[:63], reads[1:64]))
+    assert wakes[0].wake_edge == stimulus.WAKE_EDGE
+    # PD released 5 ns before the first wake edge and 1 ns after the edge before the second
+    assert abs(stimulus.edge(wakes[0].wake_edge) - wakes[0].pd_fall - 5e-9) < 1e-15
+    assert abs(stimulus.edge(wakes[1].wake_edge) - wakes[1].pd_fall - 19e-9) < 1e-15
+    assert reads[-1].sense_edge < stimulus.STOP_EDGE - 1
+
+
+def test_committed_sources_match_the_generator():
+    assert Path("benches/read_stimulus.spice").read_text() == stimulus.sources()
+    assert Path("benches/column_stimulus.spice").read_text() == stimulus.column_sources()
+
+
+def test_column_reads_zero_one_one_zero_in_group_zero():
+    words = read_contents("tests/cases/mixed_pattern.hex")
+    assert [words[word] & 1 for word in stimulus.COLUMN_WORDS] == [0, 1, 1, 0]
+    assert len({word & 3 for word in stimulus.COLUMN_WORDS}) == 1
+
+
+def test_column_flop_outputs_follow_the_edges():
+    text = stimulus.column_sources()
+    # RD1 of the first read rises one clock-to-output after edge 2 (50 ns)
+    assert "Vrd1 rd1_source 0 PWL(0 0 50.9000n 0 51.1000n {vdd} 70.9000n {vdd} 71.1000n 0" in text
+    # RD1N is the same pulse half a period later
+    assert "Vrd1n rd1n_source 0 PWL(0 0 60.9000n 0 61.1000n {vdd}" in text
+    assert "Vra0 ra0_source 0 PWL(0 0 1n 0)" in text

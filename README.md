@@ -1,0 +1,103 @@
+# Tahsel: 64 x 4 charge-sharing mask ROM for SKY130
+
+## 1. Design
+
+Tahsel is a 64-word by 4-bit mask ROM hard macro on SKY130 (sky130A,
+sky130_fd_pr devices). It holds a fixed coefficient table and reads through a
+charge-sharing bit line (CSBL), so a read moves each bit line by a fraction of
+the supply instead of swinging it from rail to rail. It works from 1.5 V to
+1.95 V and from -40 C to 85 C with a 50 MHz clock, and sleeps behind a PMOS
+header between uses.
+
+A static NAND decoder drives 16 word lines across a 16 x 16 array of
+diffusion-programmed nfet_01v8 cells (a present cell stores 0). The array is cut
+into four groups of four columns, one group for each output bit. In each group a
+4:1 transmission-gate select joins the addressed bit line to GBL, which carries
+Ccol, and a share gate joins CS0, which has been reset and then precharged
+towards VDD - Vt. An absent cell leaves GBL at the shared level V_CS, and a
+present cell pulls it towards ground. A dummy column with its own Ccol and CS0
+shares in the same way, and its CS0 then splits with an equal, discharged CS1
+to give REF = V_CS/2. A PMOS-input StrongARM latch compares GBL with REF, and an
+output latch holds the bit until the next read.
+
+The block diagram below shows one group and the shared periphery.
+
+```
+ CLK PD RD A[5:0]
+   |  |  |   |
+ +-v--v--v---v-----+ RD1 RD1N RD2 RD2N +------------+   WL[15:0]   +------------------+
+ | tahsel_sequencer|------------------>| phase_gen  |              | array_slice_gN   |
+ | (SystemVerilog) |  RA  HDR_ON CLAMP | row_decoder|------------->| 16 x 4 cells     |
+ +-----------------+--------+          +-----+------+              +--------+---------+
+                            |                | PRE CS0RST SHARE SPLIT SAE   | BL[3:0]
+ VDD --[power_header]-- VDDG (array and periphery)                 +--------v---------+
+                                                                   | column_select    |
+ reference: dummy column --> 4:1 select --> GBLR + Ccol_r          | 4:1 TG, BL clamps|
+                                       | share                     +--------+---------+
+                          CS0R --split-- CS1R              CS0D --share--> GBL + Ccol_d
+                            |  (REF)                                         |  (data)
+                            +---------------> [sense_amp] <------------------+
+                                                   |
+                                             [output_latch] --> DOUT[g]
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Pins
+
+Table 3 lists the macro pins. Inputs come from logic on the same supply and
+clock and are sampled at the rising edge of CLK.
+
+| Pin | Direction | Description |
+|---|---|---|
+| CLK | input | 50 MHz clock, 45% to 55% duty cycle |
+| PD | input | power down, high asserted; assertion is asynchronous, release is sampled at a rising edge (the wake edge) and must change from 1 ns after a rising edge to 5 ns before the next |
+| RD | input | read request, sampled with A at a rising edge |
+| A[5:0] | input | word address |
+| DOUT[3:0] | output | read data, held from one sense edge to the next, low while powered down; 20 fF load each |
+| VDD | supply | 1.5 V to 1.95 V, always on |
+| VSS | ground | |
+
+A read takes two clocks. RD and A are sampled at the first edge, the bit lines
+are precharged while CLK is high and shared while it is low, and the second
+edge splits the reference and fires the sense amplifiers. Reads can follow each
+other on every second edge. After the wake edge the sequencer spends two clocks
+with the header on (the first with the clamps still on), so the first read is
+sampled at the second edge after the wake edge and its data is out before the
+fourth.
+
+## 4. Use
+
+The project needs ngspice (with its XSPICE d_cosim and the Icarus bridge
+ivlng), Icarus Verilog, Python 3 with numpy, and `signoff`, the sign-off
+command installed on the design machines. `signoff` judges every figure
+against the specification's limits, and only a run whose last line is
+`SIGNOFF PASS` is signed off.
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make read      # builds the netlists and the sequencer, runs the full read at typical and prints its figures
+make test      # installs the Python packages and passes the tests
+```
+
+Single benches run with `make column`, `make column-low`, `make sa-offset` and
+`make powerdown`, and the whole sign-off with `make signoff`. CI runs
+`.ci/run`, which installs what it uses, builds everything from source, runs
+`make test` and then `signoff run` on every configuration in `signoff/`, and
+prints `signoff/pending`, the list of every row and part of the specification
+not yet met or built.
+
+## 5. Files
+
+| Path | Contents |
+|---|---|
+| `netlist/` | one SPICE subcircuit a block; `array_slice_gN` and `group_slice_gN` are written by `tahsel/array.py` from the contents file |
+| `rtl/tahsel_sequencer.sv` | wake and read sequencer, run in ngspice through d_cosim |
+| `benches/` | ngspice decks of the read, column, offset and power-down benches; the `*_stimulus.spice` files are written by `tahsel/stimulus.py` |
+| `tahsel/` | contents reader, netlist and stimulus generators, and the read measurement |
+| `tests/` | pytest tests; `tests/cases/mixed_pattern.hex` is the contents file |
+| `signoff/` | sign-off configuration, the specification's limits and the pending list |
+| `doc/` | design review findings and design notes |
