@@ -68,7 +68,16 @@ Cload3 DOUT3 0 20f
 .meas tran ref_b FIND v(xg0.cs0r) WHEN v(SAE)='vdd/2' RISE=2
 .meas tran ref_c FIND v(xg0.cs0r) WHEN v(SAE)='vdd/2' RISE=3
 .meas tran ref_d FIND v(xg0.cs0r) WHEN v(SAE)='vdd/2' RISE=4
+* Data and reference nodes just before share ends on the first 1 read: the
+* transmission gates must have settled them together.
+.meas tran bl_b FIND v(xg0.bl0) AT=109.5n
+.meas tran gbl_end_b FIND v(xg0.gbl) AT=109.5n
+.meas tran cs0d_b FIND v(xg0.cs0d) AT=109.5n
+.meas tran dbl_b FIND v(xg0.xref.dbl) AT=109.5n
+.meas tran gblr_b FIND v(xg0.gblr) AT=109.5n
+.meas tran cs0r_b FIND v(xg0.cs0r) AT=109.5n
 .meas tran misreads PARAM='(dout_a > vdd/2) + (dout_b < vdd/2) + (dout_c < vdd/2) + (dout_d > vdd/2)'
 .meas tran margin_one_mv PARAM='1000 * min(gbl_b - ref_b, gbl_c - ref_c)'
 .meas tran margin_zero_mv PARAM='1000 * min(ref_a - gbl_a, ref_d - gbl_d)'
+.meas tran share_spread_mv PARAM='1000 * max(max(abs(bl_b - gbl_end_b), abs(gbl_end_b - cs0d_b)), max(abs(dbl_b - gblr_b), abs(gblr_b - cs0r_b)))'
 .end

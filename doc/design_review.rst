@@ -101,8 +101,9 @@ of the plan added the cases S1 to S3.
        gate turn off near V_CS, so BL, GBL and CS0 stall apart and the read
        looks better than the model predicts.
      - breaks model agreement
-     - See section 2.
-     - see section 2
+     - Low-threshold devices in the select, share and split gates and in their
+       replicas (section 2).
+     - project row ``share_settle`` on ``benches/column.sp`` at slow
    * - S2
      - RD and A have no hold time at the CLK pin. The companion chip's flops
        change A about 0.2 ns after CLK, while the sequencer's flops see the
@@ -121,3 +122,16 @@ of the plan added the cases S1 to S3.
      - A configuration of kind analog for group_slice_g0, running the full
        read with the extracted group at all three corners.
      - not built yet; on the pending list until the group is drawn
+
+2. Transmission gates near V_CS
+===============================
+
+A DC conductance sweep of one regular-threshold gate at ss and -40 C showed
+the dead zone: 0.21 uS near 0.8 V at 1.5 V and 0.07 uS near 0.7 V at 1.4 V. At
+1.5 V V_CS came out at 1.07 V, above the zone, and the share settled. At 1.4 V
+the share ended 9.3 mV apart on the data side and 13.7 mV on the reference side,
+and the split was 21.6 mV short, so the case holds at the low end of the range.
+The select, share and split gates and their replicas are now low-threshold
+devices (worst conductance 7.4 uS at 1.4 V). The project's row ``share_settle``
+holds the spread of BL, GBL and CS0, and of the dummy side, at the end of share
+on a 1 read to 10 mV at slow. It measured 0.02 mV.

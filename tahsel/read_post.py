@@ -39,7 +39,8 @@ class Waveforms:
 def clock_edges(waves):
     """Measured rising CLK crossings, one for each edge of the plan."""
     rising = waves.edges("clk", "rise")
-    count = int(round((waves.time[-1] - stimulus.FIRST_EDGE) / stimulus.PERIOD)) + 1
+    # An edge at the very end of the run may be cut off, so it is not counted.
+    count = int((waves.time[-1] - stimulus.FIRST_EDGE - stimulus.PERIOD / 4) // stimulus.PERIOD) + 1
     return [nearest(rising, stimulus.edge(index), stimulus.PERIOD / 4) for index in range(count)]
 
 

@@ -43,19 +43,47 @@ The block diagram below shows one group and the shared periphery.
 
 ## 2. Results
 
-RESULTS_TABLE
+Table 1 gives the figures of the schematic, simulated with `signoff sim` on
+2026-12-22 (read bench: `make read` and the same at `--corner slow` and
+`--corner fast`; column bench: `make column` and `make column-low`; offset:
+`make sa-offset`; power-down: `make powerdown`). No layout exists yet, so no
+figure comes from an extracted netlist, and the real-number model is not built.
+The corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C, high R and C) and fast
+(ff, 1.95 V, 85 C, low R and C).
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| wrong bits, all 64 words of the mixed pattern | 0 | 0 | 0 | 0 |
+| sense edge to valid DOUT, worst read and bit (ns) | at most 10 | 3.06 | 7.30 | 2.67 |
+| GBL above REF at sense enable, worst 1 read (mV) | at least 120 | 645 | 506 | 709 |
+| REF above GBL at sense enable, worst 0 read (mV) | at least 120 | 692 | 543 | 764 |
+| wake edge to first valid data (clocks) | at most 4 | 4 | 4 | 4 |
+| supply power, reading continuously (uW) | at most 250 at tt | 116 | 77 | 160 |
+| header current into the gated rail, down (nA) | at most 500 at fast | | | 1.6 |
+| standby supply current, down, sequencer left out (nA) | | | | 1.1 |
+| sense amplifier offset sigma, 100 samples at 0.4 V (mV) | at most 10 | 6.75 | | |
+| misreads of one column, 100 samples, 1.5 V | 0 | | 0 | |
+| BL, GBL and CS0 spread at the end of share (mV) | at most 10 | | 0.02 | |
+| misreads of one column, 100 samples, 1.4 V (stretch) | 0 | | 2 in 54 samples | |
+
+The power figure counts the macro's transistors. The sequencer runs as logic
+in d_cosim and draws no supply current in simulation, so its share (about
+0.5 pJ a read in the plan's budget) is not in the figure. At 1.4 V, slow, the
+reference lies near 0.49 V and the sense amplifier's input PMOS has too little
+gate drive to resolve a 1 read within the sense window in about half of the
+samples. That stretch row is unmet and is carried on the pending list.
 
 ## 3. Pins
 
-Table 3 lists the macro pins. Inputs come from logic on the same supply and
+Table 2 lists the macro pins. Inputs come from logic on the same supply and
 clock and are sampled at the rising edge of CLK.
 
 | Pin | Direction | Description |
 |---|---|---|
 | CLK | input | 50 MHz clock, 45% to 55% duty cycle |
 | PD | input | power down, high asserted; assertion is asynchronous, release is sampled at a rising edge (the wake edge) and must change from 1 ns after a rising edge to 5 ns before the next |
-| RD | input | read request, sampled with A at a rising edge |
-| A[5:0] | input | word address |
+| RD | input | read request, sampled with A at a rising edge; setup 2 ns, hold 0 ns at the CLK pin |
+| A[5:0] | input | word address; setup 2 ns, hold 0 ns at the CLK pin |
 | DOUT[3:0] | output | read data, held from one sense edge to the next, low while powered down; 20 fF load each |
 | VDD | supply | 1.5 V to 1.95 V, always on |
 | VSS | ground | |
@@ -67,6 +95,12 @@ other on every second edge. After the wake edge the sequencer spends two clocks
 with the header on (the first with the clamps still on), so the first read is
 sampled at the second edge after the wake edge and its data is out before the
 fourth.
+
+RD and A may change as soon as the rising edge has passed the CLK pin, as they
+do from flops on the same clock. The sequencer's flops see a later edge, through
+CLK OR PD and a clock tree, so the sequencer must meet a hold of 0 ns at the pin.
+The simulated sequencer has no clock tree, and the flow that will time it is
+not built yet, so this hold figure is a requirement that nothing checks yet.
 
 ## 4. Use
 
@@ -91,6 +125,8 @@ prints `signoff/pending`, the list of every row and part of the specification
 not yet met or built.
 
 ## 5. Files
+
+Table 3 lists the project's folders.
 
 | Path | Contents |
 |---|---|
