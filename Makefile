@@ -22,7 +22,7 @@ all: $(GENERATED) $(STIMULUS) $(SEQUENCER)
 deps: build/.deps
 
 build/.deps: requirements.txt
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	mkdir -p build && touch $@
 
 # ---------------------------------------------------------------- sources
