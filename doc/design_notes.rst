@@ -129,6 +129,17 @@ With WLEN starting at CS0PRE, RD1's 1.3 ns clock-to-output and the 1.5 ns
 CS0RST put the word line past its 3 ns budget at slow. WLEN now rises two gates
 after PRE, once the predecode has settled, and still falls with SHARE.
 
+3.6 Sense window too short at 1.4 V
+-----------------------------------
+At 1.4 V, slow, REF sits near 0.49 V, where the sense amplifier's input PMOS is
+below threshold, and the latch takes about 5 ns to resolve a 1. SAE fired 4 ns
+after the sense edge and fell with the clock, so in 54 of 100 column samples the
+sense amplifier output reached only 0.85 V before reset and the output latch
+kept the previous 0. SAE now holds through the low half of READ2 (an AOI term of
+RD2 and the inverted clock) and falls at the next rising edge, before the next
+PRE. All 100 column samples at 1.4 V, slow, then read correctly, and the
+sense delay at slow grew from 7.3 to 7.5 ns through the slower AOI gate.
+
 4. Benches
 ==========
 

@@ -13,7 +13,9 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases by hand and reported only faults that they could
 show. The table below lists each fault with its failing case, its severity, the
 fix carried by the design and the test or run that covers it. A second reading
-of the plan added the cases S1 to S3.
+of the plan added the cases S1 to S3. One later change to the read sequence,
+SAE held until the next rising edge (design note 3.6), has not been through
+such a review.
 
 .. list-table::
    :header-rows: 1

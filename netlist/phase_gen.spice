@@ -190,15 +190,25 @@ XMLTP   split_t          split_b        VDDG             VDDG sky130_fd_pr__pfet
 XMLBN   SPLITB           split_t        VSS              VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 40 fF
 XMLBP   SPLITB           split_t        VDDG             VDDG sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
-* SAE at least 1 ns after SPLIT (slow), ending with it
+* SAE at least 1 ns after SPLIT (slow). It stays up through the low half of
+* READ2 and falls at the next rising edge, before the next PRE, because at
+* 1.4 V and slow the latch needs more than the high half to resolve a 1.
+* The hold term comes from clkb, one gate ahead of SPLIT's fall, so SAE does
+* not dip at the falling edge.
 XMDE1N  split_late_d1    split_t        VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ sets the SPLIT to SAE gap
 XMDE1P  split_late_d1    split_t        VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMDE2N  split_late       split_late_d1  VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMDE2P  split_late       split_late_d1  VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+
+* sae_b = !(SPLIT split_late + RD2 !CLK)
 XMEDN1  sae_b            split_t        sae_b_n1         VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMEDN2  sae_b_n1         split_late     VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMEDP1  sae_b            split_t        VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMEDP2  sae_b            split_late     VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMEDN3  sae_b            RD2            sae_b_n2         VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMEDN4  sae_b_n2         clkb           VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMEDP1  sae_b_p1         split_t        VDDG             VDDG sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ two in series
+XMEDP2  sae_b_p1         split_late     VDDG             VDDG sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+XMEDP3  sae_b            RD2            sae_b_p1         VDDG sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+XMEDP4  sae_b            clkb           sae_b_p1         VDDG sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 XMEON   SAE              sae_b          VSS              VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ 60 fF
 XMEOP   SAE              sae_b          VDDG             VDDG sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58
 
