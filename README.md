@@ -43,35 +43,37 @@ The block diagram below shows one group and the shared periphery.
 
 ## 2. Results
 
-Table 1 gives the figures of the schematic, simulated with `signoff sim` on
-2026-12-22 (read bench: `make read` and the same at `--corner slow` and
-`--corner fast`; column bench: `make column` and `make column-low`; offset:
-`make sa-offset`; power-down: `make powerdown`). No layout exists yet, so no
-figure comes from an extracted netlist, and the real-number model is not built.
-The corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C, high R and C) and fast
-(ff, 1.95 V, 85 C, low R and C).
+Table 1 gives the figures of the schematic from one whole run of `.ci/run` on a
+clean clone (2026-12-22, `signoff run signoff/tahsel.toml`, 13 minutes on 8
+cores). No layout exists yet, so no figure comes from an extracted netlist, and
+the real-number model is not built. The corners are tt (1.8 V, 27 C), slow (ss,
+1.5 V, -40 C, high R and C) and fast (ff, 1.95 V, 85 C, low R and C).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | wrong bits, all 64 words of the mixed pattern | 0 | 0 | 0 | 0 |
-| sense edge to valid DOUT, worst read and bit (ns) | at most 10 | 3.06 | 7.30 | 2.67 |
+| sense edge to valid DOUT, worst read and bit (ns) | at most 10 | 3.19 | 7.53 | 2.78 |
 | GBL above REF at sense enable, worst 1 read (mV) | at least 120 | 645 | 506 | 709 |
 | REF above GBL at sense enable, worst 0 read (mV) | at least 120 | 692 | 543 | 764 |
 | wake edge to first valid data (clocks) | at most 4 | 4 | 4 | 4 |
-| supply power, reading continuously (uW) | at most 250 at tt | 116 | 77 | 160 |
-| header current into the gated rail, down (nA) | at most 500 at fast | | | 1.6 |
-| standby supply current, down, sequencer left out (nA) | | | | 1.1 |
+| PD pin released 5 ns before an edge, to valid data (ns) | | 65.0 | 65.0 | 65.0 |
+| PD pin released 1 ns after an edge, to valid data (ns) | | 82.1 | 86.5 | 81.8 |
+| smallest gap, PRE off to SHARE on (ns) | | 0.43 | 0.84 | 0.35 |
+| smallest gap, SHARE off to SPLIT on (ns) | | 1.14 | 1.09 | 1.16 |
+| smallest gap, SPLIT to SAE (ns) | | 0.91 | 1.63 | 0.77 |
+| supply power, reading continuously (uW) | at most 250 at tt | 116.7 | 77.4 | 162.0 |
+| header current into the gated rail, down (nA) | at most 500 at fast | | | 1.63 |
+| standby supply current, down, sequencer left out (nA) | | | | 1.02 |
 | sense amplifier offset sigma, 100 samples at 0.4 V (mV) | at most 10 | 6.75 | | |
 | misreads of one column, 100 samples, 1.5 V | 0 | | 0 | |
-| BL, GBL and CS0 spread at the end of share (mV) | at most 10 | | 0.02 | |
-| misreads of one column, 100 samples, 1.4 V (stretch) | 0 | | 2 in 54 samples | |
+| misreads of one column, 100 samples, 1.4 V (stretch) | 0 | | 0 | |
+| BL, GBL and CS0 spread at the end of share (mV) | at most 10 | | 0.022 | |
 
 The power figure counts the macro's transistors. The sequencer runs as logic
 in d_cosim and draws no supply current in simulation, so its share (about
-0.5 pJ a read in the plan's budget) is not in the figure. At 1.4 V, slow, the
-reference lies near 0.49 V and the sense amplifier's input PMOS has too little
-gate drive to resolve a 1 read within the sense window in about half of the
-samples. That stretch row is unmet and is carried on the pending list.
+0.5 pJ a read in the plan's budget) is not in the figure, nor in the standby
+current. A single bench can be rerun with `make read` (tt, or `CORNER=slow`),
+`make column`, `make column-low`, `make sa-offset` and `make powerdown`.
 
 ## 3. Pins
 
