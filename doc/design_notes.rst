@@ -50,6 +50,16 @@ The first offset deck took a step where neither output fired as a decision.
 The deck now reads OUT, OUTB and VDDG at the end of each step and stops without
 a figure when the outputs are less than half a supply apart.
 
+1.7 Kickback on the shared nodes
+--------------------------------
+When SAE fires, the tail node jumps from about the lower input plus a threshold
+to VDDG and kicks both inputs. INP (GBL, one capacitor square) moves about twice
+as far as INN (CS0R with CS1R, two squares), so on floating inputs the trip
+point shifts by -23 mV (slow) to -44 mV (fast) against a 0 read. The plan's
+error budget (Table 4) has no line for it. The margin rows measure the
+difference at SAE, before the kick, and leave about 500 mV of room, so the
+design keeps it as a systematic offset for now.
+
 2. Share network and reference
 ==============================
 
