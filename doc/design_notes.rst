@@ -168,3 +168,20 @@ circuit, and ``set xtrtol=7`` in the decks that hold them keeps the usual value.
 The first power-down deck negated the header fingers' drain currents and
 printed -1.6 nA. ngspice gives a PMOS drain current as the current that leaves
 the drain, here into VDDG, so the sum is taken as it is.
+
+4.3 Last clock edge cut off by the end of the run
+-------------------------------------------------
+The read measurement first expected a clock edge at the very end of the run,
+found no crossing there and stopped without figures. It now counts only edges
+at least a quarter period before the end.
+
+4.4 Node name of the gated rail
+-------------------------------
+The power-down deck saved v(vddg), which exists only inside the macro, so its
+measure failed. It saves v(xdut.vddg).
+
+4.5 Tool versions in CI
+-----------------------
+.ci/run printed tool versions through head, which closed the pipe early, and
+with pipefail the script stopped with exit code 141. It reads them with sed,
+which takes the whole output.
