@@ -73,7 +73,7 @@ Cload3 DOUT3 0 20f
 .meas tran bl_b FIND v(xg0.bl0) AT=109.5n
 .meas tran gbl_end_b FIND v(xg0.gbl) AT=109.5n
 .meas tran cs0d_b FIND v(xg0.cs0d) AT=109.5n
-.meas tran dbl_b FIND v(xg0.xref.dbl) AT=109.5n
+.meas tran dbl_b FIND v(xg0.dbl) AT=109.5n
 .meas tran gblr_b FIND v(xg0.gblr) AT=109.5n
 .meas tran cs0r_b FIND v(xg0.cs0r) AT=109.5n
 .meas tran misreads PARAM='(dout_a > vdd/2) + (dout_b < vdd/2) + (dout_c < vdd/2) + (dout_d > vdd/2)'

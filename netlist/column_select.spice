@@ -29,7 +29,4 @@ XMC1 BL1 CLAMPD VSS VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=
 XMC2 BL2 CLAMPD VSS VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMC3 BL3 CLAMPD VSS VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* GBL wire estimate, about 30 um of met2 to the share network and sense amplifier
-CwireGBL GBL VSS 4f
-
 .ends column_select

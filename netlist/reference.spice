@@ -2,10 +2,13 @@
 * reference.spice    Dummy column and split capacitors for the reference
 * -----------------------------------------------------------------------------
 
-.subckt reference CS0R CS1R GBLR PRE PREB CS0RST CS0PRE CSELR CSELBR SHARE SHAREB
+.subckt reference CS0R CS1R GBLR DBL PRE PREB CS0RST CS0PRE CSELR CSELBR SHARE SHAREB
 + SPLIT SPLITB CLAMPD VDDG VSS
 
-* dummy bit line, 16 absent positions
+* dummy bit line, eight absent and eight off cells
+* A present cell adds about 0.15 fF of gate overlap that an absent one lacks,
+* so the dummy column carries the mean load of a data column. REF then sits
+* within 2% of half of V_CS for columns of 1 and 15 present cells.
 XD0  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
 XD1  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
 XD2  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
@@ -14,17 +17,14 @@ XD4  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
 XD5  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
 XD6  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
 XD7  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
-XD8  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
-XD9  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
-XD10 VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
-XD11 VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
-XD12 VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
-XD13 VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
-XD14 VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
-XD15 VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
-
-* wire estimate, as for a data bit line
-CwireDBL DBL VSS 2f
+XMO0 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XMO1 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XMO2 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XMO3 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XMO4 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XMO5 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XMO6 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XMO7 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 
 * select and share, the data side's own cells
 * The three unused selects are held off with their bit-line side on VSS, where

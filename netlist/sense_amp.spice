@@ -44,8 +44,4 @@ XMRD2  VSS  CS0D VSS  VDDG sky130_fd_pr__pfet_01v8     w=5    l=0.15 ad=1.45   a
 XMRR1  VSS  CS1R VSS  VDDG sky130_fd_pr__pfet_01v8     w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
 XMRR2  VSS  CS1R VSS  VDDG sky130_fd_pr__pfet_01v8     w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
 
-* wire estimates
-CwireOUT  OUT  VSS 1f $ wire estimate, SA to output latch
-CwireOUTB OUTB VSS 1f $ wire estimate, SA to output latch
-
 .ends sense_amp

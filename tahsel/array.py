@@ -19,8 +19,15 @@ CELL_W = 0.42
 CELL_L = 0.15
 DRAIN_AREA = 0.0609
 DRAIN_PERIMETER = 0.71
-BL_WIRE_F = "2f"
-WL_WIRE_F = "1f"
+
+# Wire estimates of a schematic-only group, F. The drawn group takes its
+# wiring from extraction, so its leaf blocks and its own slice carry none.
+WIRE_LOADS = (
+    [(f"BL{column}", "2f") for column in range(4)]
+    + [(f"WL{row}", "1f") for row in range(ROWS)]
+    + [("GBL", "4f"), ("DBL", "2f"), ("OUT", "1f"), ("OUTB", "1f"), ("DOUT", "2f")]
+)
+DRAWN_GROUPS = (0,)
 
 WORD_LINES = " ".join(f"WL{row}" for row in range(ROWS))
 PHASES = ("PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3 "
@@ -45,12 +52,6 @@ def array_slice(words, group, source):
                 lines.append(f"XM{row}_{column} BL{column} WL{row} VSS VSS sky130_fd_pr__nfet_01v8 "
                              f"w={CELL_W} l={CELL_L} ad={DRAIN_AREA} as={DRAIN_AREA} "
                              f"pd={DRAIN_PERIMETER} ps={DRAIN_PERIMETER}")
-    lines.append("")
-    lines.append("* wire estimates")
-    for column in range(4):
-        lines.append(f"CwireBL{column} BL{column} VSS {BL_WIRE_F}")
-    for row in range(ROWS):
-        lines.append(f"CwireWL{row} WL{row} VSS {WL_WIRE_F}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -63,11 +64,14 @@ def group_slice(group, source):
         f"Xarray {WORD_LINES} BL0 BL1 BL2 BL3 VSS array_slice_g{group}",
         "Xselect BL0 BL1 BL2 BL3 GBL CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 PRE CLAMPD VDDG VSS column_select",
         "Xshare GBL CS0D PREB CS0RST CS0PRE SHARE SHAREB CLAMPD VDDG VSS share_network",
-        "Xref CS0R CS1R GBLR PRE PREB CS0RST CS0PRE CSELR CSELBR SHARE SHAREB SPLIT SPLITB CLAMPD VDDG VSS reference",
+        "Xref CS0R CS1R GBLR DBL PRE PREB CS0RST CS0PRE CSELR CSELBR SHARE SHAREB SPLIT SPLITB CLAMPD VDDG VSS reference",
         "Xsense GBL CS0R SAE OUT OUTB GBLR CS0D CS1R VDDG VSS sense_amp",
         "Xlatch OUT OUTB CLAMPD DOUT VDDG VDD VSS output_latch",
-        f".ends {name}",
     ]
+    if group not in DRAWN_GROUPS:
+        lines.append("* wire estimates")
+        lines += [f"Cwire{net} {net} VSS {value}" for net, value in WIRE_LOADS]
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
