@@ -24,6 +24,9 @@
 .include ../netlist/group_slice_g3.spice
 .include column_stimulus.spice
 
+* clock duty cycle, 0.45 and 0.55 in the crossings
+.param duty=0.5
+
 Vsupply VDD 0 {vdd}
 
 * ------------------------------------------------------------------ read path

@@ -6,6 +6,9 @@
 .include ../netlist/tahsel_macro.spice
 .include read_stimulus.spice
 
+* clock duty cycle, 0.45 and 0.55 in the crossings
+.param duty=0.5
+
 Vsupply VDD 0 {vdd}
 Xdut CLK PD RD A0 A1 A2 A3 A4 A5 DOUT0 DOUT1 DOUT2 DOUT3 VDD 0 tahsel_macro
 
