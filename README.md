@@ -4,8 +4,12 @@
 
 Tahsel is a 64-word by 4-bit mask ROM hard macro on SKY130 (sky130A,
 sky130_fd_pr devices). It holds a fixed coefficient table and reads through a
-charge-sharing bit line (CSBL), so a read moves each bit line by a fraction of
-the supply instead of swinging it from rail to rail. It works from 1.5 V to
+charge-sharing bit line (CSBL). The bit line starts each read at ground and
+shares the charge of two precharged capacitors, Ccol and CS0, instead of being
+precharged to VDD and sensed as it discharges. With only 16 rows the bit line
+is small against those capacitors, so on every 1 read it rises from 0 to about
+0.74 VDD, and most of the read energy goes into recharging Ccol and CS0 rather
+than the bit line. It works from 1.5 V to
 1.95 V and from -40 C to 85 C with a 50 MHz clock, and sleeps behind a PMOS
 header between uses.
 
@@ -17,8 +21,14 @@ Ccol, and a share gate joins CS0, which has been reset and then precharged
 towards VDD - Vt. An absent cell leaves GBL at the shared level V_CS, and a
 present cell pulls it towards ground. A dummy column with its own Ccol and CS0
 shares in the same way, and its CS0 then splits with an equal, discharged CS1
-to give REF = V_CS/2. A PMOS-input StrongARM latch compares GBL with REF, and an
-output latch holds the bit until the next read.
+to give REF = V_CS/2. The dummy column holds eight absent and eight off cells,
+the mean load of a data column, so REF stays centred for any contents. A
+PMOS-input StrongARM latch compares GBL with REF, and an output latch holds the
+bit until the next read. The output latch is cleared while the clamps are on,
+so DOUT stays low from wake until the first read.
+
+The macro contains no feedback amplifier and no self-biased block (no bias
+current, no reference loop), so it has no stability or start-up requirement.
 
 The block diagram below shows one group and the shared periphery.
 
