@@ -13,10 +13,13 @@ GROUPS    = 0 1 2 3
 GENERATED = $(foreach g,$(GROUPS),netlist/array_slice_g$(g).spice netlist/group_slice_g$(g).spice)
 STIMULUS  = benches/read_stimulus.spice benches/column_stimulus.spice
 SEQUENCER = build/rtl/tahsel_sequencer.vvp
+LAYOUT    = build/gds/group_slice_g0.gds
+MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all deps read test column column-low sa-offset powerdown signoff clean
+.PHONY: all deps read test column column-low sa-offset powerdown signoff clean layout layout-png
 
-all: $(GENERATED) $(STIMULUS) $(SEQUENCER)
+all: $(GENERATED) $(STIMULUS) $(SEQUENCER) layout
 
 # ---------------------------------------------------------------- set-up
 deps: build/.deps
@@ -35,6 +38,22 @@ benches/%_stimulus.spice: tahsel/stimulus.py
 $(SEQUENCER): rtl/tahsel_sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# ---------------------------------------------------------------- layout
+layout: $(LAYOUT)
+
+# Magic carries on after a script error, so the GDS is removed first and
+# must exist afterwards.
+$(LAYOUT): layout/group_slice_g0.tcl $(CONTENTS)
+	mkdir -p $(dir $@)
+	rm -f $@
+	CONTENTS=$(CONTENTS) magic -dnull -noconsole -rcfile $(MAGICRC) layout/group_slice_g0.tcl < /dev/null > build/gds/group_slice_g0.log 2>&1
+	test -f $@
+
+layout-png: doc/group_slice_g0_layout.png
+
+doc/group_slice_g0_layout.png: $(LAYOUT) doc/plot_layout.py
+	$(KLAYOUT_PYTHON) doc/plot_layout.py $(LAYOUT) $@
 
 # ---------------------------------------------------------------- main job and tests
 read: deps all
@@ -58,6 +77,37 @@ powerdown: deps all
 
 signoff: deps all
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
+
+# ---------------------------------------------------------------- crossings, outside CI
+# Each bench runs once, without samples, at every corner of the crossings
+# configuration, and the column bench at slow with 45% and 55% duty. A run
+# that fails keeps its log and exit status, so the table records it.
+.PHONY: crossings crossing-runs
+
+CROSSINGS        = crossings/tahsel_crossings.toml
+CROSSING_CORNERS = tt ss_hot_low ff_hot_low ss_cold_high sf_cold_low fs_cold_low sf_hot_high fs_hot_high ss_rc_low ff_rc_high
+CROSSING_JOBS   ?= 3
+CROSSING_LOGS    = $(foreach bench,sa_offset column powerdown,$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+CROSSING_LOGS   += build/crossings/column.slow_duty45.log build/crossings/column.slow_duty55.log
+
+crossings: deps all
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	$(MAKE) -j $(CROSSING_JOBS) crossing-runs
+	$(PYTHON) -m tahsel.crossings build/crossings > build/crossings/table.rst
+	cat build/crossings/table.rst
+
+crossing-runs: $(CROSSING_LOGS)
+
+build/crossings/column.slow_duty%.log:
+	$(SIGNOFF) sim -j 1 $(CONFIG) column --corner slow --at duty=0.$* --samples 0 \
+		--out build/crossings/column.slow_duty$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
+	mv $@.part $@
+
+build/crossings/%.log:
+	$(SIGNOFF) sim -j 1 $(CROSSINGS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
+		--out build/crossings/$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
+	mv $@.part $@
 
 clean:
 	rm -rf build

@@ -9,22 +9,22 @@
 * A present cell adds about 0.15 fF of gate overlap that an absent one lacks,
 * so the dummy column carries the mean load of a data column. REF then sits
 * within 2% of half of V_CS for columns of 1 and 15 present cells.
-XD0  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
-XD1  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
-XD2  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
-XD3  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
-XD4  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
-XD5  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
-XD6  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
-XD7  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.0609 perim=0.71
-XMO0 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-XMO1 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-XMO2 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-XMO3 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-XMO4 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-XMO5 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-XMO6 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-XMO7 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XD0  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+XD1  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+XD2  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+XD3  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+XD4  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+XD5  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+XD6  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+XD7  VSS DBL sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+XMO0 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMO1 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMO2 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMO3 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMO4 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMO5 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMO6 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMO7 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * select and share, the data side's own cells
 * The three unused selects are held off with their bit-line side on VSS, where

@@ -14,18 +14,24 @@ from .contents import GROUPS, ROWS, ContentsError, cell, read_contents
 
 RULE = "* " + "-" * 77
 
-# Cell geometry, um: minimum nfet_01v8, drain shared with the neighbouring row.
+# Cell geometry, um, as drawn by the kit's generators: a minimum nfet_01v8
+# with its own source and drain, and for an absent cell the smallest
+# pw2nd diode the generator draws (0.45 um square).
 CELL_W = 0.42
 CELL_L = 0.15
-DRAIN_AREA = 0.0609
-DRAIN_PERIMETER = 0.71
+DRAIN_AREA = 0.1218
+DRAIN_PERIMETER = 1.42
+DIODE_AREA = 0.2025
+DIODE_PERIMETER = 1.8
 
-# Wire estimates of a schematic-only group, F. The drawn group takes its
-# wiring from extraction, so its leaf blocks and its own slice carry none.
+# Wire estimates of a schematic-only group, F, from the extracted group 0
+# (total wiring capacitance of each net). The drawn group takes its wiring
+# from extraction, so its leaf blocks and its own slice carry none.
 WIRE_LOADS = (
-    [(f"BL{column}", "2f") for column in range(4)]
-    + [(f"WL{row}", "1f") for row in range(ROWS)]
-    + [("GBL", "4f"), ("DBL", "2f"), ("OUT", "1f"), ("OUTB", "1f"), ("DOUT", "2f")]
+    [(f"BL{column}", "15f") for column in range(4)]
+    + [(f"WL{row}", "5f") for row in range(ROWS)]
+    + [("GBL", "25f"), ("GBLR", "26f"), ("DBL", "15f"), ("CS0D", "14f"), ("CS0R", "18f"), ("CS1R", "18f"),
+       ("OUT", "15f"), ("OUTB", "15f"), ("DOUT", "5f")]
 )
 DRAWN_GROUPS = (0,)
 
@@ -47,7 +53,7 @@ def array_slice(words, group, source):
         for column in range(4):
             if cell(words, group, row, column):
                 lines.append(f"XD{row}_{column} VSS BL{column} sky130_fd_pr__diode_pw2nd_05v5 "
-                             f"area={DRAIN_AREA} perim={DRAIN_PERIMETER}")
+                             f"area={DIODE_AREA} perim={DIODE_PERIMETER}")
             else:
                 lines.append(f"XM{row}_{column} BL{column} WL{row} VSS VSS sky130_fd_pr__nfet_01v8 "
                              f"w={CELL_W} l={CELL_L} ad={DRAIN_AREA} as={DRAIN_AREA} "
