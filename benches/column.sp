@@ -15,13 +15,8 @@
 .include ../netlist/sense_amp.spice
 .include ../netlist/output_latch.spice
 .include ../netlist/array_slice_g0.spice
-.include ../netlist/array_slice_g1.spice
-.include ../netlist/array_slice_g2.spice
-.include ../netlist/array_slice_g3.spice
 .include ../netlist/group_slice_g0.spice
-.include ../netlist/group_slice_g1.spice
-.include ../netlist/group_slice_g2.spice
-.include ../netlist/group_slice_g3.spice
+.include ../netlist/group_load.spice
 .include column_stimulus.spice
 
 * clock duty cycle, 0.45 and 0.55 in the crossings
@@ -41,19 +36,13 @@ Xg0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD DOUT0 VDD VDDG 0 group_slice_g0
 
 * ------------------------------------------------------------------ the other groups as load
-Xg1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
+* Groups 1 to 3 are left out to keep a mismatch sample short. Their gates and
+* word-line wires stay on the shared lines, so the phase lines and word lines
+* carry the load of the whole macro.
+Xothers WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
-+ CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD DOUT1 VDD VDDG 0 group_slice_g1
-Xg2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
-+ CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD DOUT2 VDD VDDG 0 group_slice_g2
-Xg3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
-+ CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD DOUT3 VDD VDDG 0 group_slice_g3
++ CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD VDD VDDG 0 group_load
 Cload0 DOUT0 0 20f
-Cload1 DOUT1 0 20f
-Cload2 DOUT2 0 20f
-Cload3 DOUT3 0 20f
 
 .tran 0.2n 212n
 
@@ -79,8 +68,14 @@ Cload3 DOUT3 0 20f
 .meas tran dbl_b FIND v(xg0.dbl) AT=109.5n
 .meas tran gblr_b FIND v(xg0.gblr) AT=109.5n
 .meas tran cs0r_b FIND v(xg0.cs0r) AT=109.5n
+* Sense delay from the CLK pin to DOUT0, both at half supply, on the two reads
+* that move DOUT0. A DOUT0 that never crosses fails its measure and voids the
+* run.
+.meas tran t_sense_b TRIG v(CLK) VAL='vdd/2' RISE=6 TARG v(DOUT0) VAL='vdd/2' TD=110n RISE=1
+.meas tran t_sense_d TRIG v(CLK) VAL='vdd/2' RISE=10 TARG v(DOUT0) VAL='vdd/2' TD=190n FALL=1
 .meas tran misreads PARAM='(dout_a > vdd/2) + (dout_b < vdd/2) + (dout_c < vdd/2) + (dout_d > vdd/2)'
 .meas tran margin_one_mv PARAM='1000 * min(gbl_b - ref_b, gbl_c - ref_c)'
 .meas tran margin_zero_mv PARAM='1000 * min(ref_a - gbl_a, ref_d - gbl_d)'
+.meas tran t_sense_ns PARAM='1e9 * max(t_sense_b, t_sense_d)'
 .meas tran share_spread_mv PARAM='1000 * max(max(abs(bl_b - gbl_end_b), abs(gbl_end_b - cs0d_b)), max(abs(dbl_b - gblr_b), abs(gblr_b - cs0r_b)))'
 .end

@@ -20,8 +20,9 @@ PD_SETUP = 5e-9           # PD released this long before the wake edge
 
 ADDRESS_BITS = 6
 WAKE_EDGE = 2
-SECOND_PD_HIGH_EDGE = 133
-SECOND_PD_LOW_EDGE = 136
+INTERRUPTED_WORD = 21     # all 0, on the bit lines of word 61
+PD_IN_SHARE = 0.75        # PD asserted this far into the READ1 clock, mid-share
+SECOND_PD_LOW_EDGE = 135
 SECOND_WORD = 61
 STOP_EDGE = 142
 
@@ -40,6 +41,7 @@ def read_order():
 class Read:
     word: int
     sense_edge: int
+    interrupted: bool = False
 
 
 @dataclasses.dataclass(frozen=True)
@@ -50,8 +52,13 @@ class Wake:
 
 
 def plan():
-    """(reads, wakes): every read with its sense edge, and both wake-ups."""
+    """(reads, wakes): every read with its sense edge, and both wake-ups.
+
+    The read after the 64 back-to-back reads is cut by PD in its share, and
+    the second wake-up reads word 61 on the same bit lines.
+    """
     reads = [Read(word, WAKE_EDGE + 3 + 2 * index) for index, word in enumerate(read_order())]
+    reads.append(Read(INTERRUPTED_WORD, reads[-1].sense_edge + 2, interrupted=True))
     second_wake = SECOND_PD_LOW_EDGE + 1
     second = Read(SECOND_WORD, second_wake + 3)
     reads.append(second)
@@ -62,6 +69,11 @@ def plan():
 
 def stop_time():
     return edge(STOP_EDGE)
+
+
+def power_down_time(read):
+    """PD rises while the share of this read is under way."""
+    return edge(read.sense_edge - 1) + PD_IN_SHARE * PERIOD
 
 
 def _pwl(changes, start):
@@ -107,8 +119,9 @@ def sources():
     reads, wakes = plan()
     first_reads = reads[:-1]
     second = reads[-1]
+    interrupted = first_reads[-1]
 
-    pd_changes = [wakes[0].pd_fall, edge(SECOND_PD_HIGH_EDGE) + INPUT_DELAY, wakes[1].pd_fall]
+    pd_changes = [wakes[0].pd_fall, power_down_time(interrupted), wakes[1].pd_fall]
 
     # RD is sampled with A at each READ1 edge, two edges before the sense edge.
     first_request = edge(first_reads[0].sense_edge - 2) - PERIOD + INPUT_DELAY
@@ -135,6 +148,13 @@ CLOCK_TO_OUTPUT = 1e-9
 COLUMN_WORDS = (0, 12, 12, 0)
 COLUMN_FIRST_READ_EDGE = 2
 CLAMP_RELEASE_EDGE = 1
+COLUMN_SAMPLE_LEAD = 100e-12    # DOUT sampled this long before the next rising edge
+COLUMN_PROBE_LEAD = 500e-12     # share nodes probed this long before share ends
+
+
+def column_sense_edges():
+    """Sense edge of each column read, one clock after its READ1 edge."""
+    return [COLUMN_FIRST_READ_EDGE + 2 * index + 1 for index in range(len(COLUMN_WORDS))]
 
 
 def column_sources():

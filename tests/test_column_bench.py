@@ -1,0 +1,176 @@
+# -----------------------------------------------------------------------------
+# test_column_bench.py    Column bench timing, sense delay and group load
+# -----------------------------------------------------------------------------
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from tahsel import array, stimulus
+from tahsel.contents import GROUPS, ROWS, cell, read_contents
+
+DECK = Path("benches/column.sp")
+LOAD = Path("netlist/group_load.spice")
+READS = "abcd"
+
+
+def measures(text):
+    """Every .meas line of a deck by name, with its text in lower case."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".meas":
+            found[fields[2].lower()] = line.lower()
+    return found
+
+
+def setting(line, key):
+    match = re.search(rf"\b{key}\s*=\s*(\S+)", line)
+    assert match, (key, line)
+    return match.group(1)
+
+
+def nanoseconds(value):
+    assert value.endswith("n"), value
+    return float(value[:-1])
+
+
+def column_values():
+    words = read_contents("tests/cases/mixed_pattern.hex")
+    return [words[word] & 1 for word in stimulus.COLUMN_WORDS]
+
+
+# -----------------------------------------------------------------------------
+# Sample times against the plan
+# -----------------------------------------------------------------------------
+
+def test_dout_is_sampled_just_before_the_next_edge():
+    found = measures(DECK.read_text())
+    for read, sense in zip(READS, stimulus.column_sense_edges()):
+        expected = (stimulus.edge(sense + 1) - stimulus.COLUMN_SAMPLE_LEAD) * 1e9
+        assert nanoseconds(setting(found[f"dout_{read}"], "at")) == pytest.approx(expected, abs=1e-6)
+
+
+def test_sae_crossings_count_the_reads_in_order():
+    found = measures(DECK.read_text())
+    for index, read in enumerate(READS):
+        for name in (f"gbl_{read}", f"ref_{read}"):
+            assert "v(sae)" in found[name]
+            assert int(setting(found[name], "rise")) == index + 1
+
+
+def test_share_probes_sit_before_the_first_one_read_senses():
+    found = measures(DECK.read_text())
+    first_one = column_values().index(1)
+    sense = stimulus.column_sense_edges()[first_one]
+    expected = (stimulus.edge(sense) - stimulus.COLUMN_PROBE_LEAD) * 1e9
+    probes = [f"{node}_{READS[first_one]}" for node in ("bl", "gbl_end", "cs0d", "dbl", "gblr", "cs0r")]
+    for name in probes:
+        assert nanoseconds(setting(found[name], "at")) == pytest.approx(expected, abs=1e-6)
+
+
+def test_sense_delay_covers_every_read_that_moves_dout():
+    found = measures(DECK.read_text())
+    values = column_values()
+    moving = [index for index in range(len(values)) if values[index] != ([0] + values)[index]]
+    assert moving
+    for index in moving:
+        line = found[f"t_sense_{READS[index]}"]
+        sense = stimulus.column_sense_edges()[index]
+        trigger, target = line.split(" targ ")
+        assert "v(clk)" in trigger and "v(dout0)" in target
+        assert int(setting(trigger, "rise")) == sense + 1
+        assert nanoseconds(setting(target, "td")) == pytest.approx(stimulus.edge(sense) * 1e9, abs=1e-6)
+        assert setting(target, "rise" if values[index] else "fall") == "1"
+    worst = found["t_sense_ns"]
+    assert all(f"t_sense_{READS[index]}" in worst for index in moving)
+
+
+# -----------------------------------------------------------------------------
+# Sense delay measure on synthetic waveforms
+# -----------------------------------------------------------------------------
+
+def run_sense_measures(tmp_path, dout_points):
+    """t_sense figures of the deck's own measures on a clock and a DOUT0 PWL."""
+    lines = [line for name, line in measures(DECK.read_text()).items() if name.startswith("t_sense")]
+    period = stimulus.PERIOD * 1e9
+    deck = [
+        "synthetic sense delay",
+        ".param vdd=1.5",
+        f"Vclk CLK 0 PULSE(0 {{vdd}} {stimulus.edge(0) * 1e9 - 0.1}n 0.2n 0.2n {period / 2 - 0.2}n {period}n)",
+        *([f"Vdout DOUT0 0 PWL({dout_points})"] if dout_points else []),
+        ".tran 0.1n 212n",
+        *lines,
+        ".end",
+    ]
+    (tmp_path / "sense.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "sense.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^\s*(t_sense_\w+)\s*=\s*(\S+)", line)
+        if match:
+            figures[match.group(1)] = match.group(2)
+    return figures
+
+
+def dout_wave(rise_delay, fall_delay):
+    """DOUT0 rising after read b's sense edge and falling after read d's."""
+    rise = stimulus.edge(stimulus.column_sense_edges()[1]) * 1e9 + rise_delay
+    fall = stimulus.edge(stimulus.column_sense_edges()[3]) * 1e9 + fall_delay
+    return f"0 0 {rise - 0.1}n 0 {rise + 0.1}n {{vdd}} {fall - 0.1}n {{vdd}} {fall + 0.1}n 0"
+
+
+def test_sense_delay_known_answer(tmp_path):
+    figures = run_sense_measures(tmp_path, dout_wave(3, 5))
+    assert float(figures["t_sense_b"]) == pytest.approx(3e-9, abs=0.05e-9)
+    assert float(figures["t_sense_d"]) == pytest.approx(5e-9, abs=0.05e-9)
+    assert float(figures["t_sense_ns"]) == pytest.approx(5, abs=0.05)
+
+
+@pytest.mark.parametrize("rise_delay, fall_delay", [(8, 2), (2, 8)])
+def test_sense_delay_takes_the_worst_read(tmp_path, rise_delay, fall_delay):
+    figures = run_sense_measures(tmp_path, dout_wave(rise_delay, fall_delay))
+    assert float(figures["t_sense_ns"]) == pytest.approx(8, abs=0.05)
+
+
+def test_dout_that_never_falls_voids_the_figure(tmp_path):
+    rise = stimulus.edge(stimulus.column_sense_edges()[1]) * 1e9 + 3
+    figures = run_sense_measures(tmp_path, f"0 0 {rise - 0.1}n 0 {rise + 0.1}n {{vdd}}")
+    assert figures.get("t_sense_ns") == "failed"
+
+
+def test_dout_that_never_rises_voids_the_figure(tmp_path):
+    figures = run_sense_measures(tmp_path, "0 0 1n 0")
+    assert figures.get("t_sense_ns") == "failed"
+
+
+def test_missing_dout_gives_no_figure(tmp_path):
+    figures = run_sense_measures(tmp_path, None)
+    assert "t_sense_ns" not in figures or figures["t_sense_ns"] == "failed"
+
+
+# -----------------------------------------------------------------------------
+# Load of the groups left out of the bench
+# -----------------------------------------------------------------------------
+
+def test_word_line_load_counts_the_present_cells_of_the_other_groups():
+    words = read_contents("tests/cases/mixed_pattern.hex")
+    gates = {}
+    for line in LOAD.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X") and fields[2].startswith("WL"):
+            assert f"w={array.CELL_W} " in line and f"l={array.CELL_L} " in line
+            assert f"ad={array.DRAIN_AREA} " in line
+            gates[fields[2]] = gates.get(fields[2], 0) + 1
+    for row in range(ROWS):
+        present = sum(1 for group in range(1, GROUPS) for column in range(4) if not cell(words, group, row, column))
+        assert gates.get(f"WL{row}", 0) == present, row
+
+
+def test_every_load_device_has_its_junctions():
+    devices = [line for line in LOAD.read_text().splitlines() if line.startswith("X")]
+    assert len(devices) > 100
+    for line in devices:
+        assert all(f" {key}=" in line for key in ("ad", "as", "pd", "ps")), line
