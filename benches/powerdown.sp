@@ -2,10 +2,6 @@
 * -----------------------------------------------------------------------------
 * powerdown.sp    Header and standby current while down
 * -----------------------------------------------------------------------------
-* The header current is the sum of its thirty fingers' drain currents (ngspice
-* gives a PMOS drain current as the current leaving the drain, into VDDG), and
-* the standby current is the whole supply current. Both are averages over the last
-* 100 ns of a transient, since an operating point can leave latches undecided.
 
 .include ../netlist/tahsel_macro.spice
 
@@ -13,13 +9,17 @@ Vsupply VDD 0 {vdd}
 Xdut CLK PD RD A0 A1 A2 A3 A4 A5 DOUT0 DOUT1 DOUT2 DOUT3 VDD 0 tahsel_macro
 
 * ------------------------------------------------------------------ pins
-Vclk clk_source 0 PULSE(0 {vdd} 9.9n 0.2n 0.2n 9.8n 20n)
+* The pins hold still for 20 us before the clock and A0 start. The operating
+* point has the clamps off (the sequencer resets at about 1.3 ns), and the
+* always-on nodes and VDDG take several microseconds to settle at fast, which
+* long steps cover cheaply while nothing switches.
+Vclk clk_source 0 PULSE(0 {vdd} 20009.9n 0.2n 0.2n 9.8n 20n)
 Rclk clk_source CLK 200
 Vpd pd_source 0 {vdd}
 Rpd pd_source PD 200
 Vrd rd_source 0 {vdd}
 Rrd rd_source RD 200
-Va0 a0_source 0 PULSE(0 {vdd} 10.9n 0.2n 0.2n 19.8n 40n)
+Va0 a0_source 0 PULSE(0 {vdd} 20010.9n 0.2n 0.2n 19.8n 40n)
 Ra0 a0_source A0 200
 Va1 a1_source 0 0
 Ra1 a1_source A1 200
@@ -36,7 +36,7 @@ Cload1 DOUT1 0 20f
 Cload2 DOUT2 0 20f
 Cload3 DOUT3 0 20f
 
-.tran 0.2n 400n
+.tran 1n 20.4u 0 20n
 
 .control
 set num_threads=1
@@ -44,76 +44,51 @@ set num_threads=1
 * present, which triples the run; the bridges' 200 ps edges need no more.
 set xtrtol=7
 save v(xdut.vddg) v(dout0) i(vsupply)
-save @m.xdut.xheader.xmh1.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh2.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh3.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh4.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh5.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh6.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh7.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh8.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh9.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh10.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh11.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh12.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh13.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh14.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh15.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh16.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh17.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh18.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh19.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh20.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh21.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh22.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh23.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh24.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh25.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh26.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh27.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh28.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh29.msky130_fd_pr__pfet_01v8_hvt[id]
-save @m.xdut.xheader.xmh30.msky130_fd_pr__pfet_01v8_hvt[id]
+save @m.xdut.xheader.xmh.msky130_fd_pr__pfet_01v8_hvt[id]
+save @m.xdut.xheader.xmh.msky130_fd_pr__pfet_01v8_hvt[ibd]
+save @m.xdut.xheader.xmh.msky130_fd_pr__pfet_01v8_hvt[igidl]
 run
-let header = 0 * time
-let header = header + @m.xdut.xheader.xmh1.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh2.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh3.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh4.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh5.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh6.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh7.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh8.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh9.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh10.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh11.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh12.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh13.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh14.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh15.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh16.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh17.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh18.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh19.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh20.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh21.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh22.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh23.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh24.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh25.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh26.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh27.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh28.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh29.msky130_fd_pr__pfet_01v8_hvt[id]
-let header = header + @m.xdut.xheader.xmh30.msky130_fd_pr__pfet_01v8_hvt[id]
+
+* ------------------------------------------------------------------ header current
+* All that leaves the header's drain into VDDG: the channel current, less the
+* drain junction current (negative, from the n-well), plus GIDL. The channel
+* current alone reads about 9% low at fast.
+let header = @m.xdut.xheader.xmh.msky130_fd_pr__pfet_01v8_hvt[id]
+let header = header - @m.xdut.xheader.xmh.msky130_fd_pr__pfet_01v8_hvt[ibd]
+let header = header + @m.xdut.xheader.xmh.msky130_fd_pr__pfet_01v8_hvt[igidl]
 let standby = -i(vsupply)
-meas tran i_gated avg header from=300n to=400n
-meas tran i_standby avg standby from=300n to=400n
-meas tran vddg_down avg v(xdut.vddg) from=300n to=400n
-meas tran dout_down max v(dout0) from=300n to=400n
+
+* ------------------------------------------------------------------ steady state
+* Both currents are averaged over the last 500 ns before the clock starts.
+* Across the clock edges the supply current carries spikes of about 2 uA, and
+* the gear steps leave about 1 nA of charge error in any average of them at
+* fast, so the standby current is taken where nothing switches.
+meas tran gated_steady avg header from=19.5u to=20u
+meas tran standby_steady avg standby from=19.5u to=20u
+meas tran vddg_start find v(xdut.vddg) at=19.5u
+meas tran vddg_down find v(xdut.vddg) at=20u
+let vddg_slope_mv_us = (vddg_down - vddg_start) / 0.5e-6 * 1e-3
+
+* ------------------------------------------------------------------ clock running
+* The header current has no capacitive part, so it is also read while the
+* clock runs, and the larger of the two is the figure.
+meas tran gated_clocked avg header from=20.3u to=20.4u
+meas tran dout_down max v(dout0) from=20u to=20.4u
+let i_gated = gated_steady
+if gated_clocked > gated_steady
+  let i_gated = gated_clocked
+end
+
+* ------------------------------------------------------------------ figures
+* The supply feeds the header, so a standby current below the header current
+* means that one of the two is wrong.
+if standby_steady < i_gated
+  echo "error: standby current $&standby_steady A is below the header current $&i_gated A"
+  quit 1
+end
 let i_gated_na = 1e9 * i_gated
-let i_standby_na = 1e9 * i_standby
-print i_gated_na i_standby_na vddg_down dout_down
+let i_standby_na = 1e9 * standby_steady
+print i_gated_na i_standby_na vddg_down vddg_slope_mv_us dout_down
 echo "note: i_standby_na leaves the sequencer out; it runs as logic in d_cosim and draws no supply current"
 .endc
 .end

@@ -45,10 +45,10 @@ def clock_edges(waves):
 
 
 def read_checks(waves, words, reads, edges):
-    """Errors, sense delays and margins over every read of the plan."""
+    """Errors, sense delays, margins and the reference error over the reads."""
     period = stimulus.PERIOD
     sae = waves.edges("xdut.sae", "rise")
-    errors, delays, ones, zeros = 0, [], [], []
+    errors, delays, ones, zeros, centring = 0, [], [], [], []
     for read in reads:
         sense = edges[read.sense_edge]
         fire = first_after(sae, sense, sense + period / 2)
@@ -66,32 +66,52 @@ def read_checks(waves, words, reads, edges):
                 settled = last_before(crossings(waves.time, dout, waves.half, direction), sense, sense + period)
                 delays.append(settled - sense)
 
-            difference = (sample(waves.time, waves(f"xdut.xg{group}.gbl"), fire)
-                          - sample(waves.time, waves(f"xdut.xg{group}.cs0r"), fire))
-            (ones if expected else zeros).append(difference if expected else -difference)
+            data = sample(waves.time, waves(f"xdut.xg{group}.gbl"), fire)
+            reference = sample(waves.time, waves(f"xdut.xg{group}.cs0r"), fire)
+            (ones if expected else zeros).append(data - reference if expected else reference - data)
+
+            # On a 1 read GBL holds V_CS, and REF should be half of it.
+            if expected:
+                if data <= 0:
+                    raise WaveError(f"GBL of group {group} is at {data:.3f} V on the 1 read of word {read.word}")
+                centring.append(abs(reference / (data / 2) - 1))
     if not delays:
         raise WaveError("no output changed in the expected direction, so no sense delay was seen")
     if not ones or not zeros:
         raise WaveError("the reads hold no 1 or no 0, so a margin is missing")
-    return errors, max(delays), min(ones), min(zeros)
+    return errors, max(delays), min(ones), min(zeros), max(centring)
 
 
 def wake_checks(waves, words, wakes, edges):
-    """Clocks from each wake edge to valid data, and the time from the PD pin."""
+    """Clocks from each wake edge to valid data, and the time from the PD pin.
+
+    DOUT must stay low from the wake edge, through the clamp release, to the
+    first sense edge, and every bit of the first read that holds a 1 must then
+    rise, so the figures time a real transition.
+    """
     results = []
     for wake in wakes:
+        start = edges[wake.wake_edge]
         sense = edges[wake.first_read.sense_edge]
+        where = f"the first read after the wake edge at {start * 1e9:.1f} ns"
+        word = words[wake.first_read.word]
+        if not word:
+            raise WaveError(f"{where} reads word {wake.first_read.word}, which holds no 1, so no DOUT can rise")
+
         valid = sense
         for group in range(GROUPS):
-            expected = (words[wake.first_read.word] >> group) & 1
+            expected = (word >> group) & 1
             dout = waves(f"dout{group}")
+            waiting = (waves.time >= start) & (waves.time <= sense)
+            if not waiting.any() or dout[waiting].max() > waves.half:
+                raise WaveError(f"DOUT{group} is not low from the wake edge to {where}")
             if (sample(waves.time, dout, sense + stimulus.PERIOD - SAMPLE_BEFORE_EDGE) > waves.half) != expected:
-                raise WaveError(f"the first read after the wake edge at {edges[wake.wake_edge] * 1e9:.1f} ns is wrong")
-            direction = "rise" if expected else "fall"
-            settled = last_before(crossings(waves.time, dout, waves.half, direction), sense, sense + stimulus.PERIOD)
-            if settled is not None:
-                valid = max(valid, settled)
-        start = edges[wake.wake_edge]
+                raise WaveError(f"{where} is wrong")
+            if expected:
+                rise = last_before(crossings(waves.time, dout, waves.half, "rise"), sense, sense + stimulus.PERIOD)
+                if rise is None:
+                    raise WaveError(f"DOUT{group} never rises in {where}")
+                valid = max(valid, rise)
         clocks = math.ceil((valid - start) / stimulus.PERIOD - 1e-6)
         results.append((clocks, valid - wake.pd_fall))
     return results
@@ -140,14 +160,20 @@ def measure(folder, contents=CONTENTS):
     if len(edges) <= max(read.sense_edge for read in reads) + 1:
         raise WaveError("the run ends before the last read is out")
 
-    errors, delay, one, zero = read_checks(waves, words, reads, edges)
+    # The read that PD cuts short returns nothing and is left out.
+    checked = [read for read in reads if not read.interrupted]
+    back_to_back = [read for read in checked if read.sense_edge < wakes[1].wake_edge]
+
+    errors, delay, one, zero, centring = read_checks(waves, words, checked, edges)
     figures = {"errors": errors, "t_sense_ns": delay * 1e9, "margin_one_mv": one * 1e3, "margin_zero_mv": zero * 1e3}
+    figures["ref_error_pct"] = centring * 100
     woken = wake_checks(waves, words, wakes, edges)
     figures["wake_clocks"] = max(clocks for clocks, _ in woken)
     figures["pd_to_data_before_edge_ns"] = woken[0][1] * 1e9
     figures["pd_to_data_after_edge_ns"] = woken[1][1] * 1e9
-    figures["power_uw"] = power(waves, reads[:-1], edges) * 1e6
-    figures.update(phase_checks(waves, reads, edges))
+    figures["power_uw"] = power(waves, back_to_back, edges) * 1e6
+    figures.update(phase_checks(waves, checked, edges))
+    figures["reads_started"] = len(reads)
     return figures
 
 

@@ -34,14 +34,17 @@ class Level:
         return np.interp(time, times, values)
 
 
-def waveforms(words, delay=2e-9, delays=None, flipped=(), margins=None, current=-100e-6):
+def waveforms(words, delay=2e-9, delays=None, flipped=(), margins=None, references=None, high=(),
+              cleared=True, current=-100e-6):
     """Raw vectors of an ideal read of every planned word.
 
     delays maps a read index to its own sense delay, flipped holds (read index,
-    group) pairs whose output is wrong, and margins maps (read index, group) to
-    the sense difference at SAE in volts.
+    group) pairs whose output is wrong, margins maps (read index, group) to the
+    sense difference at SAE in volts, and references maps (read index, group)
+    to REF in volts. high holds (group, start, stop) spans where DOUT is forced
+    high, and cleared=False leaves DOUT as it was when PD cuts the read short.
     """
-    delays, margins = delays or {}, margins or {}
+    delays, margins, references = delays or {}, margins or {}, references or {}
     reads, wakes = stimulus.plan()
     time = np.arange(0, stimulus.stop_time() + STEP / 2, STEP)
     clock = Level()
@@ -49,7 +52,8 @@ def waveforms(words, delay=2e-9, delays=None, flipped=(), margins=None, current=
         clock.pulse(stimulus.edge(index) - RAMP / 2, stimulus.edge(index) + stimulus.PERIOD / 2 - RAMP / 2)
     pd = Level(VDD)
     pd.to(wakes[0].pd_fall, 0.0)
-    down = stimulus.edge(stimulus.SECOND_PD_HIGH_EDGE) + stimulus.INPUT_DELAY
+    interrupted = next(read for read in reads if read.interrupted)
+    down = stimulus.power_down_time(interrupted)
     pd.to(down, VDD)
     pd.to(wakes[1].pd_fall, 0.0)
 
@@ -59,9 +63,12 @@ def waveforms(words, delay=2e-9, delays=None, flipped=(), margins=None, current=
     pre, share, split, sae = Level(), Level(), Level(), Level()
     for index, read in enumerate(reads):
         first, sense = stimulus.edge(read.sense_edge - 1), stimulus.edge(read.sense_edge)
-        if index == len(reads) - 1:
-            for output in outputs:
+        if read.interrupted:
+            pre.pulse(first + 1e-9, first + 9.5e-9)
+            share.pulse(first + 10.5e-9, down)
+            for output in outputs if cleared else ():
                 output.to(down, 0.0)
+            continue
         pre.pulse(first + 1e-9, first + 9.5e-9)
         share.pulse(first + 10.5e-9, sense)
         split.pulse(sense + 0.8e-9, sense + 9.5e-9)
@@ -72,11 +79,14 @@ def waveforms(words, delay=2e-9, delays=None, flipped=(), margins=None, current=
                 value = 1 - value
             outputs[group].to(sense + delays.get(index, delay), VDD * value)
             difference = margins.get((index, group), 0.45 if value else 0.43)
-            reference[group].to(first, 0.45)
+            reference[group].to(first, references.get((index, group), 0.45))
             gbl[group].to(first, 0.45 + difference if value else 0.45 - difference)
 
     columns = [time, clock.on(time), pd.on(time), np.full_like(time, VDD)]
-    columns += [output.on(time) for output in outputs]
+    douts = [output.on(time) for output in outputs]
+    for group, start, stop in high:
+        douts[group][(time >= start) & (time < stop)] = VDD
+    columns += douts
     columns += [wave.on(time) for wave in (pre, share, split, sae)]
     columns += [wave.on(time) for wave in gbl] + [wave.on(time) for wave in reference]
     columns.append(np.full_like(time, current))

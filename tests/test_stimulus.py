@@ -28,7 +28,8 @@ def test_order_reads_one_after_zero_and_after_one_in_a_group():
 def test_plan_reads_on_alternate_edges_after_wake():
     reads, wakes = stimulus.plan()
     assert reads[0].sense_edge == stimulus.WAKE_EDGE + 3
-    assert all(b.sense_edge - a.sense_edge == 2 for a, b in zip(reads[:63], reads[1:64]))
+    assert all(b.sense_edge - a.sense_edge == 2 for a, b in zip(reads[:64], reads[1:65]))
+    assert [read.word for read in reads[:64]] == stimulus.read_order()
     assert wakes[0].wake_edge == stimulus.WAKE_EDGE
     # PD released 5 ns before the first wake edge and 1 ns after the edge before the second
     assert abs(stimulus.edge(wakes[0].wake_edge) - wakes[0].pd_fall - 5e-9) < 1e-15
@@ -54,3 +55,29 @@ def test_column_flop_outputs_follow_the_edges():
     # RD1N is the same pulse half a period later
     assert "Vrd1n rd1n_source 0 PWL(0 0 60.9000n 0 61.1000n {vdd}" in text
     assert "Vra0 ra0_source 0 PWL(0 0 1n 0)" in text
+
+
+def test_power_down_cuts_one_read_in_its_share():
+    reads, wakes = stimulus.plan()
+    cut = [read for read in reads if read.interrupted]
+    assert len(cut) == 1 and reads.index(cut[0]) == 64
+    # PD rises while CLK is low in READ1, at 45% and 55% duty alike
+    read1 = stimulus.edge(cut[0].sense_edge - 1)
+    assert read1 + 0.55 * stimulus.PERIOD < stimulus.power_down_time(cut[0]) < read1 + stimulus.PERIOD - 2e-9
+    assert stimulus.power_down_time(cut[0]) < wakes[1].pd_fall < stimulus.edge(wakes[1].wake_edge)
+    assert wakes[1].first_read is reads[-1] and reads[-1].word == stimulus.SECOND_WORD
+
+
+def test_cut_read_and_next_read_share_their_bit_lines():
+    words = read_contents("tests/cases/mixed_pattern.hex")
+    assert stimulus.INTERRUPTED_WORD & 3 == stimulus.SECOND_WORD & 3
+    assert words[stimulus.INTERRUPTED_WORD] == 0 and words[stimulus.SECOND_WORD] == 0xF
+
+
+def test_pins_follow_the_power_down_plan():
+    text = stimulus.sources()
+    # PD falls 5 ns before edge 2, rises 15 ns after edge 132, falls 1 ns after edge 135
+    assert "Vpd pd_source 0 PWL(0 {vdd} 44.9000n {vdd} 45.1000n 0 2664.9000n 0 2665.1000n {vdd} " \
+           "2710.9000n {vdd} 2711.1000n 0)" in text
+    # RD requests the cut read at edge 132, then word 61 at edge 138
+    assert "2650.9000n {vdd} 2651.1000n 0 2730.9000n 0 2731.1000n {vdd} 2770.9000n {vdd} 2771.1000n 0)" in text
