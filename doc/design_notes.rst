@@ -185,3 +185,98 @@ measure failed. It saves v(xdut.vddg).
 .ci/run printed tool versions through head, which closed the pipe early, and
 with pipefail the script stopped with exit code 141. It reads them with sed,
 which takes the whole output.
+
+4.6 Standby current below the header current
+--------------------------------------------
+The power-down deck printed 1.02 nA of supply current and 1.63 nA through the
+header at fast, which cannot be, because the header draws from that supply.
+Both figures were wrong. The supply current was averaged across clock and
+address edges, whose spikes of about 2 uA left about 1 nA of integration
+error in a 100 ns window, and the macro had not come to rest (VDDG settles in
+about 5 us at fast). The header figure summed the channel currents only and
+missed the junction current and GIDL. The deck now holds every pin still for
+20 us, averages both currents over the last 0.5 us, prints VDDG's slope and
+fails when the supply current is below the header current. It then gives
+1.73 nA through the header and 2.04 nA from the supply at fast.
+
+4.7 Header as one device
+------------------------
+The deck named the header's thirty fingers one by one, so a finger added to
+the netlist would have been missed. The header is one device with nf=30. It
+leaks about 7% less than thirty separate 10 um devices, because the model's
+threshold term takes the total width, and its on-current is within 0.15%.
+
+4.8 Gate load of the other groups in the column bench
+-----------------------------------------------------
+With every CS0PRE load copy on VSS, the CS0PRE edges at slow came out 20 to
+36% slower than with the real groups. The real precharge device's source
+follows CS0 up, so its channel is only partly formed. One copy sits on VSS and
+five on VDDG, which brings the 50% crossings within 12 ps of the four-group
+deck. Dropping groups 1 to 3 saved only 20 to 28% of a sample's time, because
+group 0 and the periphery take most of it.
+
+4.9 REF low in the schematic-only groups
+----------------------------------------
+After the dummy column took the mean load of a data column, group 0 read REF
+within 1.1% of half of V_CS, but groups 1 to 3 sat 1.3 to 2.9% low. Their
+wire estimates put 4 fF on GBL and none on GBLR. The estimates of the
+schematic-only groups now come from the extracted group 0 for every net of
+the read path, GBLR included.
+
+5. Layout
+=========
+
+5.1 Generator calls broken by a helper procedure
+------------------------------------------------
+A helper procedure of the layout script named ``snap`` replaced Magic's own
+command, which the kit's generators call, and every generator stopped with
+"wrong # args". The procedure is now ``on_grid``.
+
+5.2 Array sources open
+----------------------
+LVS found 40 open cell sources. Their metal stopped 0.015 um short of the tap
+rail. The source straps now reach into the rail.
+
+5.3 Absent-cell junction
+------------------------
+The schematic gave an absent cell a 0.0609 um2 junction, the share of a drain
+shared between two rows. The generator draws every cell with its own source
+and drain, and its smallest pw2nd diode is 0.45 um square. The schematic takes
+the drawn figures (0.1218 um2 for a cell's drain, 0.2025 um2 for an absent
+cell). An absent cell's larger diode roughly makes up for the gate overlap
+that a present cell adds, so the bit line still carries about the same load
+for either value.
+
+5.4 MIM straps and metal1 slips
+-------------------------------
+The capacitor straps ran within 1.2 um of a bottom plate (capm.2b) and
+1.34 um of a MIM (capm.11) and were moved. A word-line via pad reached
+0.03 um below a gate contact, a gate tie had a 0.015 um step and a via pad
+stuck out from a 0.29 um rail. Each was redrawn.
+
+5.5 Coupling between the shared nodes
+-------------------------------------
+Parallel straps first coupled 7 fF between GBL and CS0D, 2.4 to 4.6 fF from
+CS0R to OUT, and 9 fF between CS0R and CS1R. Ccol's plate now leaves at the
+top and the lower capacitors' plates outwards, the split switch sits beside
+the share devices, and 1 um gaps beside the sense amplifier carry the CS0
+straps. A VSS shield also cut the OUT coupling but added 5 fF to CS0R alone
+and unbalanced the split, so it was dropped. CS0R and CS1R now carry 17.6 and
+17.7 fF of wiring.
+
+5.6 Sense delay of the extracted group
+--------------------------------------
+The drawn OUT and OUTB carry 14.5 fF of wiring each, against the 1 fF that the
+schematic estimated, and the latch regenerates more slowly. At slow the
+column bench's sense delay rose from 6.6 ns (schematic) to 8.4 ns, and the
+worst of 100 mismatch samples is 9.25 ns against the 10 ns row. Shorter
+OUT and OUTB routes, or a stronger cross-coupled pair, would win back about
+1.5 ns.
+
+5.7 Tap area on one transistor
+------------------------------
+Magic adds the area of the p-taps to the junction of a VSS-connected
+p-diffusion when it sums junction areas, so in the extracted netlist one
+CS1R replica PMOS carries as=330 um2 and ps=1804 um. It adds a junction of
+about 0.5 pF from VSS to VDDG that the silicon does not have. It comes from
+the kit's extraction rules and is left as extracted.

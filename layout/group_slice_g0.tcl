@@ -363,19 +363,19 @@ proc column_select {side} {
     if {$side eq "data"} {
         foreach column {3 2 1 0} {
             lappend nmos [list MN$column nfet_01v8_lvt 0.42 0.15 BL$column CSEL$column GBL] \
-                         [list MD$column nfet_01v8     0.42 0.15 BL$column PRE          VSS] \
+                         [list MD$column nfet_01v8     0.42 0.15 BL$column CSELB$column VSS] \
                          [list MC$column nfet_01v8     0.42 0.15 BL$column CLAMPD       VSS]
             lappend pmos [list MP$column pfet_01v8_lvt 0.42 0.35 BL$column CSELB$column GBL]
         }
         return [list $nmos $pmos]
     }
     lappend nmos {MN0 nfet_01v8_lvt 0.42 0.15 DBL CSELR  GBLR} \
-                 {MD0 nfet_01v8     0.42 0.15 DBL PRE    VSS} \
+                 {MD0 nfet_01v8     0.42 0.15 DBL CSELBR VSS} \
                  {MC0 nfet_01v8     0.42 0.15 DBL CLAMPD VSS}
     lappend pmos {MP0 pfet_01v8_lvt 0.42 0.35 DBL CSELBR GBLR}
     foreach column {1 2 3} {
         lappend nmos [list MN$column nfet_01v8_lvt 0.42 0.15 VSS =left GBLR] \
-                     [list MD$column nfet_01v8     0.42 0.15 VSS PRE    VSS] \
+                     [list MD$column nfet_01v8     0.42 0.15 VSS VDDG   VSS] \
                      [list MC$column nfet_01v8     0.42 0.15 VSS CLAMPD VSS]
         lappend pmos [list MP$column pfet_01v8_lvt 0.42 0.35 VSS VDDG   GBLR]
     }
@@ -385,7 +385,7 @@ proc column_select {side} {
 proc select_rows {top} {
     lassign [column_select data]  data_n  data_p
     lassign [column_select dummy] dummy_n dummy_p
-    set y [row n $top {CSEL0 CSEL1 CSEL2 CSEL3 CSELR PRE CLAMPD} \
+    set y [row n $top {CSEL0 CSEL1 CSEL2 CSEL3 CSELR CSELB0 CSELB1 CSELB2 CSELB3 CSELBR VDDG CLAMPD} \
                       {BL0 BL1 BL2 BL3 DBL GBL GBLR} VSS {} $data_n $dummy_n]
     return [row p $y {CSELB0 CSELB1 CSELB2 CSELB3 CSELBR VDDG} \
                      {BL0 BL1 BL2 BL3 DBL GBL GBLR VSS} VDDG {} $data_p $dummy_p]
@@ -592,8 +592,12 @@ foreach {net    x      label} {
          VSS    -18.5  1
          VDDG   -17.7  1
          SAE    -16.9  0
-         PRE    -16.1  0
          CLAMPD -15.3  0
+         CSELB0 -14.5  0
+         CSELB1  13.0  0
+         CSELB2  13.8  0
+         CSELB3  14.6  0
+         CSELBR  15.4  0
          BL0    -13.38 1
          BL1    -11.63 1
          BL2    -9.88  1

@@ -29,7 +29,7 @@ XMO7 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * select and share, the data side's own cells
 * The three unused selects are held off with their bit-line side on VSS, where
 * the unselected data bit lines sit after their discharge.
-Xselect DBL VSS VSS VSS GBLR CSELR VSS VSS VSS CSELBR VDDG VDDG VDDG PRE CLAMPD
+Xselect DBL VSS VSS VSS GBLR CSELR VSS VSS VSS CSELBR VDDG VDDG VDDG CLAMPD
 + VDDG VSS column_select
 Xshare GBLR CS0R PREB CS0RST CS0PRE SHARE SHAREB CLAMPD VDDG VSS share_network
 
