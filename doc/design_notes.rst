@@ -280,3 +280,19 @@ p-diffusion when it sums junction areas, so in the extracted netlist one
 CS1R replica PMOS carries as=330 um2 and ps=1804 um. It adds a junction of
 about 0.5 pF from VSS to VDDG that the silicon does not have. It comes from
 the kit's extraction rules and is left as extracted.
+
+5.8 Floating bit lines below ground
+-----------------------------------
+With group 0 extracted, the column and read benches stopped with "timestep
+too small" at tt and fast during the first share. An unselected bit line
+floated after its discharge device turned off with PRE, and on a 0 read the
+falling GBL and selected bit line coupled it (about 0.8 fF and 3 fF of
+extracted wiring) to about 0.12 V below ground. The kit's model of the small
+absent-cell diode failed to converge near 0.1 V of forward bias, whatever the
+solver options (gear or trapezoidal, KLU or not, reltol, itl4, gmin, rshunt,
+cshunt). Each bit line's discharge device now takes its gate from the complement
+of its own select (CSELB0 to CSELB3, CSELBR for the dummy), so a bit line is
+held at ground whenever it is not selected, not only during precharge. The
+discharge turns off one inverter after the select turns on, which costs a 1
+read about 35 mV of margin at slow (459 mV against 493 mV). PRE loses 64 gate
+loads across the four groups.

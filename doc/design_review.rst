@@ -137,3 +137,82 @@ The select, share and split gates and their replicas are now low-threshold
 devices (worst conductance 7.4 uS at 1.4 V). The project's row ``share_settle``
 holds the spread of BL, GBL and CS0, and of the dummy side, at the end of share
 on a 1 read to 10 mV at slow. It measured 0.02 mV.
+
+3. Review of the first circuit
+==============================
+
+The first transistor-level macro was read against the specification by a
+reviewer who had no part in it, with its clean-clone CI run and its read
+waveforms at tt, slow and fast. The table below lists the faults shown, the
+fix that the design now carries and the run that covers each. Figures come
+from runs of the extracted group 0 unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 27 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - SAE is held to the next rising edge and the column bench sampled DOUT
+       19.9 ns after each sense edge, so a mismatch sample that settled after
+       10 ns passed every row. The fs corner (higher REF, slower PMOS) was
+       never run.
+     - erodes sense_delay on real dies
+     - The column bench prints the worst sense edge to DOUT crossing
+       (``t_sense_ns``), and the project row ``column_sense_delay`` holds it
+       to 10 ns over 100 samples at slow. The input pair was not changed,
+       because neither case came near the limit on the schematic (7.35 ns
+       at slow, 4.24 ns at fs, 1.5 V, -40 C, 100 samples each).
+     - ``benches/column.sp``, row ``column_sense_delay`` in CI; fs at
+       1.5 V, -40 C in ``doc/crossings.rst``
+   * - F2
+     - At fast the power-down bench printed less supply current (1.02 nA)
+       than header current (1.63 nA), which cannot be.
+     - the gated row judged on an unproven figure
+     - Both figures were wrong (design note 4.6). The deck now settles for
+       20 us, averages both currents where nothing switches, prints VDDG's
+       slope and fails when the supply current is below the header current.
+     - ``benches/powerdown.sp`` at fast, row ``powerdown_current``
+   * - F3
+     - The output latches powered up to 1 and showed it on DOUT when the
+       clamps released, and the first read after wake was word 1 (0xF), so
+       no DOUT moved.
+     - the wake row rested on no transition
+     - The output latch is cleared while the clamps are on (XMQCLR). The
+       read measurement fails when a DOUT is high between the wake edge and
+       the first sense edge, or when the first read after a wake moves no
+       DOUT that it should.
+     - ``benches/read.sp`` at every corner, ``tests/test_read_post.py``
+   * - F4
+     - No bench asserted PD outside IDLE.
+     - unproven recovery
+     - The read bench asserts PD during the share of a read of word 21 and
+       checks the first read after the next wake (word 61).
+     - ``benches/read.sp`` at every corner
+   * - F5
+     - A clean-clone CI run took 30 min 6 s, almost all in the column
+       bench, before any extracted netlist.
+     - breaks the 30 minute aim
+     - The column bench holds group 0 and the periphery, with groups 1 to 3
+       as the gate load of their transistors (``netlist/group_load.spice``).
+     - ``.ci/run`` step times, recorded in the README
+   * - F6
+     - At tt, phase_gen takes about 3.7 pJ a read against its 1.2 pJ
+       budget, and the share networks spend 10 to 25 times a full swing of
+       the same bit lines.
+     - the datasheet's energy comparison, no row
+     - Not addressed here. PRE lost 64 gate loads when the bit-line
+       discharge moved to the select complements (design note 5.8). The
+       full-swing comparison belongs to the datasheet.
+     - listed as ``datasheet`` in ``signoff/pending``
+   * - 2.6
+     - REF sat 3 to 4% above half of V_CS for a column with 15 present
+       cells, because the dummy column held 16 absent positions.
+     - erodes margin_one
+     - The dummy column holds eight absent and eight off cells, the mean
+       load of a data column.
+     - ``ref_error_pct`` of ``benches/read.sp`` at every corner

@@ -117,24 +117,26 @@ not built yet, so this hold figure is a requirement that nothing checks yet.
 ## 4. Use
 
 The project needs ngspice (with its XSPICE d_cosim and the Icarus bridge
-ivlng), Icarus Verilog, Python 3 with numpy, and `signoff`, the sign-off
-command installed on the design machines. `signoff` judges every figure
-against the specification's limits, and only a run whose last line is
-`SIGNOFF PASS` is signed off.
+ivlng), Icarus Verilog, Magic with the sky130A PDK, Netgen, KLayout, Python 3
+with numpy, and `signoff`, the sign-off command installed on the design
+machines. `signoff` judges every figure against the specification's limits,
+and only a run whose last line is `SIGNOFF PASS` is signed off.
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make read      # builds the netlists and the sequencer, runs the full read at typical and prints its figures
+make read      # builds the netlists, the sequencer and the layout, runs the full read at typical and prints its figures
 make test      # installs the Python packages and passes the tests
 ```
 
 Single benches run with `make column`, `make column-low`, `make sa-offset` and
-`make powerdown`, and the whole sign-off with `make signoff`. CI runs
-`.ci/run`, which installs what it uses, builds everything from source, runs
-`make test` and then `signoff run` on every configuration in `signoff/`, and
-prints `signoff/pending`, the list of every row and part of the specification
-not yet met or built.
+`make powerdown`, and the whole sign-off with `make signoff`. `make layout`
+draws group 0 into `build/gds/`, `make layout-png` redraws the layout plot,
+and `make crossings` runs each block's shortest bench at the corner crossings
+(`doc/crossings.rst`). CI runs `.ci/run`, which installs what it uses, builds
+everything from source, runs `make test` and then `signoff run` on every
+configuration in `signoff/`, and prints `signoff/pending`, the list of every
+row and part of the specification not yet met or built.
 
 ## 5. Files
 
@@ -142,10 +144,12 @@ Table 3 lists the project's folders.
 
 | Path | Contents |
 |---|---|
-| `netlist/` | one SPICE subcircuit a block; `array_slice_gN` and `group_slice_gN` are written by `tahsel/array.py` from the contents file |
+| `netlist/` | one SPICE subcircuit a block; `array_slice_gN` and `group_slice_gN` are written by `tahsel/array.py` from the contents file; `group_load` stands for groups 1 to 3 in the column bench |
+| `layout/group_slice_g0.tcl` | Magic script that draws group 0 from the kit's device generators |
 | `rtl/tahsel_sequencer.sv` | wake and read sequencer, run in ngspice through d_cosim |
 | `benches/` | ngspice decks of the read, column, offset and power-down benches; the `*_stimulus.spice` files are written by `tahsel/stimulus.py` |
-| `tahsel/` | contents reader, netlist and stimulus generators, and the read measurement |
-| `tests/` | pytest tests; `tests/cases/mixed_pattern.hex` is the contents file |
-| `signoff/` | sign-off configuration, the specification's limits and the pending list |
-| `doc/` | design review findings and design notes |
+| `tahsel/` | contents reader, netlist and stimulus generators, the read measurement and the crossings table |
+| `tests/` | pytest tests; `tests/cases/mixed_pattern.hex` is the contents file; `tests/faults/` holds the planted faults |
+| `signoff/` | sign-off configurations of the macro (kind models) and of the drawn group 0 (kind analog), the specification's limits and the pending list |
+| `crossings/` | configuration of the corner crossings, run outside CI |
+| `doc/` | design review findings, design notes, crossings and the layout plot |
