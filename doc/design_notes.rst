@@ -296,3 +296,14 @@ held at ground whenever it is not selected, not only during precharge. The
 discharge turns off one inverter after the select turns on, which costs a 1
 read about 35 mV of margin at slow (459 mV against 493 mV). PRE loses 64 gate
 loads across the four groups.
+
+5.9 REF above half of V_CS in the drawn group
+---------------------------------------------
+With its bit lines held at ground, the drawn group's REF sits 1.7 to 2.5%
+above half of V_CS on column 0 and up to 6.1% on column 3 (read bench, fast),
+against 2% or better in the schematic groups. GBL couples about 1 fF to each
+unselected bit line, which now loads it like a capacitor to ground, while
+GBLR has no such neighbours. A longer discharge device (L = 1 um) changed
+nothing, which rules out the select overlap. The fix belongs in the layout, a
+shield between GBL and the bit lines or the same coupling on GBLR, and is not
+made. The margins keep more than 430 mV against the 120 mV rows.

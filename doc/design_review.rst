@@ -215,4 +215,6 @@ from runs of the extracted group 0 unless the table says otherwise.
      - erodes margin_one
      - The dummy column holds eight absent and eight off cells, the mean
        load of a data column.
-     - ``ref_error_pct`` of ``benches/read.sp`` at every corner
+     - project row ``ref_centring`` on ``benches/read.sp`` at every corner.
+       The schematic groups meet it, the drawn group does not (design note
+       5.9), and the row stands in ``signoff/pending``
