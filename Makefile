@@ -89,6 +89,7 @@ CROSSING_CORNERS = tt ss_hot_low ff_hot_low ss_cold_high sf_cold_low fs_cold_low
 CROSSING_JOBS   ?= 3
 CROSSING_LOGS    = $(foreach bench,sa_offset column powerdown,$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 CROSSING_LOGS   += build/crossings/column.slow_duty45.log build/crossings/column.slow_duty55.log
+CROSSING_LOGS   += build/crossings/read.slow_duty45.log build/crossings/read.slow_duty55.log
 
 crossings: deps all
 	rm -rf build/crossings
@@ -102,6 +103,12 @@ crossing-runs: $(CROSSING_LOGS)
 build/crossings/column.slow_duty%.log:
 	$(SIGNOFF) sim -j 1 $(CONFIG) column --corner slow --at duty=0.$* --samples 0 \
 		--out build/crossings/column.slow_duty$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
+	mv $@.part $@
+
+# The read bench runs the sequencer, so its falling-edge flops follow the duty.
+build/crossings/read.slow_duty%.log:
+	$(SIGNOFF) sim -j 1 $(CONFIG) read --corner slow --at duty=0.$* --samples 0 \
+		--out build/crossings/read.slow_duty$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
 	mv $@.part $@
 
 build/crossings/%.log:

@@ -23,8 +23,9 @@ def test_limits_leave_out_sigma_and_supply_rows():
     bounds = crossings.limits()
     assert bounds["i_gated_na"] == (-math.inf, 500)
     assert bounds["misreads"] == (-math.inf, 0)
-    # the offset row is a sigma over samples, and the margin rows judge the read bench
-    assert "offset_mv" not in bounds and "margin_one_mv" not in bounds
+    # the offset row is a sigma over samples; the read bench's margin rows hold
+    assert "offset_mv" not in bounds
+    assert bounds["margin_one_mv"] == (120, math.inf)
 
 
 def test_figures_of_a_clean_run(tmp_path):
