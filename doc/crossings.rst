@@ -81,7 +81,7 @@ entry use the nominal resistors and capacitors.
 2. Benches
 ==========
 
-Three benches cover the blocks. Each runs as a schematic, without mismatch
+Four benches cover the blocks. Each runs as a schematic, without mismatch
 samples.
 
 .. list-table::
@@ -103,14 +103,17 @@ samples.
      - whole macro held down, header and clamps
      - header current into VDDG and standby supply current (nA), slope of
        VDDG over the measurement window (mV/us)
+   * - read
+     - whole macro with the sequencer, at slow with 45% and 55% duty only
+     - wrong bits, sense delay (ns), margins (mV), wake clocks, REF error (%)
 
 The column bench also runs at the slow corner with a clock duty cycle of 45%
 and 55% (``--at duty=0.45`` and ``duty=0.55``). The deck's clock takes its high
 time from the ``duty`` parameter, and the clock's high time in these runs is
-9.0 ns and 11.0 ns. Note that the column bench's sources for the falling-edge
-flops (RD1N, RD2N) stay at half a period, so the duty runs move the phases
-that the clock itself ends, and the read bench's sequencer is the only bench
-that moves the flops with the clock.
+9.0 ns and 11.0 ns. The column bench's sources for the falling-edge flops (RD1N,
+RD2N) stay at half a period, so its duty runs move only the phases that the
+clock itself ends. The read bench runs the sequencer, whose falling-edge flops
+follow the clock, so it also runs at slow with both duty cycles.
 
 The offset search of sa_offset gives the systematic offset of one nominal
 amplifier. The offset row of the specification is a sigma over 100 samples,
@@ -120,14 +123,13 @@ so this figure is not judged against it.
 ==========
 
 The results were made with ``make crossings`` (``signoff sim -j 1`` for each
-run, at most three runs at a time) from commit f5b8dff with the working tree's
-changes to the power header, the power-down deck, the shortened column deck and
-the drawn cell geometry of the array and dummy column. The tables were written
-by ``python3 -m tahsel.crossings build/crossings``, which judges each figure
+run, at most three runs at a time) from commit c351e34, with group 0 as its
+extracted layout and groups 1 to 3 as schematics. The tables were written by
+``python3 -m tahsel.crossings build/crossings``, which judges each figure
 against the rows of the limits file and the project's configuration that hold
-for one nominal run (misreads 0, sense delay at most 10 ns, share spread at
-most 10 mV, header current at most 500 nA). Every figure comes from the
-schematic.
+for one nominal run (misreads and wrong bits 0, sense delay at most 10 ns,
+margins at least 120 mV, share spread at most 10 mV, header current at most
+500 nA, wake within 4 clocks, REF within 2% of half of V_CS).
 
 .. rubric:: sa_offset
 
@@ -151,18 +153,18 @@ tt            -0.02441   pass
 ============  ========  ==========  =============  ==============  ===============  ======
 case          misreads  t_sense_ns  margin_one_mv  margin_zero_mv  share_spread_mv  result
 ============  ========  ==========  =============  ==============  ===============  ======
-ff_hot_low    0         3.241       526.5          541.4           0.2464           pass
-ff_rc_high    0         2.373       736.2          750.8           0.2114           pass
-fs_cold_low   0         4.003       502.4          510.5           0.004992         pass
-fs_hot_high   0         2.623       707.9          715.3           0.02934          pass
-sf_cold_low   0         6.59        521.7          545.4           0.002546         pass
-sf_hot_high   0         2.632       739            764.1           0.006262         pass
-slow_duty45   0         6.527       508.1          521.7           0.008329         pass
-slow_duty55   0         6.604       509.6          523.5           0.08826          pass
-ss_cold_high  0         2.752       706            723.7           0.0003798        pass
-ss_hot_low    0         4.597       528.3          538             0.01838          pass
-ss_rc_low     0         6.495       497.9          515.7           0.002877         pass
-tt            0         2.764       653.5          669.5           0.004805         pass
+ff_hot_low    0         3.774       450.7          466.3           0.3262           pass
+ff_rc_high    0         2.779       631.4          651.4           0.1999           pass
+fs_cold_low   0         4.8         454            459.9           0.02315          pass
+fs_hot_high   0         3.115       614.5          628             0.2014           pass
+sf_cold_low   0         7.506       452.7          472.1           2.02             pass
+sf_hot_high   0         3.041       619            647.9           0.004032         pass
+slow_duty45   0         8.07        459.8          469.3           0.844            pass
+slow_duty55   0         8.117       460.2          470.3           1.915            pass
+ss_cold_high  0         3.272       619.3          639.1           0.001296         pass
+ss_hot_low    0         5.463       470.2          480.5           0.2473           pass
+ss_rc_low     0         7.888       445.4          458.5           1.774            pass
+tt            0         3.243       565.2          583.9           0.00516          pass
 ============  ========  ==========  =============  ==============  ===============  ======
 
 .. rubric:: powerdown
@@ -170,31 +172,41 @@ tt            0         2.764       653.5          669.5           0.004805     
 ============  ==========  ============  ================  ======
 case          i_gated_na  i_standby_na  vddg_slope_mv_us  result
 ============  ==========  ============  ================  ======
-ff_hot_low    1.186       1.391         -0.02342          pass
-ff_rc_high    1.728       2.043         -0.0473           pass
-fs_cold_low   0.003293    0.0167        0.00442           pass
-fs_hot_high   1.671       1.834         -0.006228         pass
-sf_cold_low   0.003242    0.01433       0.00658           pass
-sf_hot_high   0.1825      0.3273        0.001806          pass
-ss_cold_high  0.02238     0.04451       0.0026            pass
-ss_hot_low    0.1167      0.1319        -0.01796          pass
-ss_rc_low     0.002423    0.01751       0.00438           pass
-tt            0.02012     0.03805       -0.00614          pass
+ff_hot_low    1.184       1.417         -0.2215           pass
+ff_rc_high    1.723       2.073         -0.3341           pass
+fs_cold_low   0.003071    0.02098       0.00134           pass
+fs_hot_high   1.67        1.845         -0.1515           pass
+sf_cold_low   0.003035    0.01933       -0.0001           pass
+sf_hot_high   0.1798      0.3618        -0.2191           pass
+ss_cold_high  0.01987     0.04677       -0.0062           pass
+ss_hot_low    0.1165      0.1577        -0.1459           pass
+ss_rc_low     0.002292    0.02144       -0.00108          pass
+tt            0.01829     0.04542       -0.01208          pass
 ============  ==========  ============  ================  ======
+
+.. rubric:: read
+
+===========  ======  ==========  =============  ==============  ===========  =============  ======================================
+case         errors  t_sense_ns  margin_one_mv  margin_zero_mv  wake_clocks  ref_error_pct  result
+===========  ======  ==========  =============  ==============  ===========  =============  ======================================
+slow_duty45  0       8.179       432.3          468.7           4            4.806          missed ref_error_pct 4.806 (at most 2)
+slow_duty55  0       8.241       434.4          470.6           4            4.746          missed ref_error_pct 4.746 (at most 2)
+===========  ======  ==========  =============  ==============  ===========  =============  ======================================
 
 4. Findings
 ===========
 
-Every block works at every crossing, and no figure misses a limit.
+Every block works at every crossing, and only the REF centring misses its
+limit. The column bench reads both values at every crossing with at least
+445 mV of margin (ss with low capacitors, 1.5 V, -40 C) against 120 mV. The
+longest sense delay is 7.9 ns at the same crossing and 7.5 ns at sf, 1.5 V,
+-40 C, against 10 ns. The fs corner at 1.5 V, -40 C senses in 4.8 ns.
 
-The lowest margins of the column read are at ss with low capacitors and
-1.5 V, -40 C (498 mV for a 1 and 516 mV for a 0), against 120 mV. The longest
-sense delay is 6.59 ns at sf, 1.5 V, -40 C, where the PMOS input pair of the
-sense amplifier is slow, against 10 ns. The fs corner at 1.5 V, -40 C senses
-in 4.0 ns. The duty cycle moves the slow corner's sense delay by less than
-0.1 ns and its margins by less than 2 mV.
+The whole read at slow with a 45% and a 55% clock duty cycle reads every word
+with 432 mV or more of margin and wakes in 4 clocks. Its REF lies 4.8% above
+half of V_CS on the drawn group, as at the slow corner itself (design note
+5.9), against the 2% row that stands in the pending list.
 
-The header current is largest at ff, 1.95 V, 85 C (1.73 nA), far below the
+The header current is largest at ff, 1.95 V, 85 C (1.72 nA), far below the
 500 nA row. The standby current is above the header current at every
-crossing, as it must be, and VDDG moves by less than 0.05 mV/us over the
-window at every crossing.
+crossing, as it must be.
