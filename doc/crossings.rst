@@ -81,7 +81,7 @@ entry use the nominal resistors and capacitors.
 2. Benches
 ==========
 
-Four benches cover the blocks. Each runs as a schematic, without mismatch
+Four benches cover the blocks. Each runs without mismatch
 samples.
 
 .. list-table::

@@ -22,9 +22,9 @@ towards VDD - Vt. An absent cell leaves GBL at the shared level V_CS, and a
 present cell pulls it towards ground. A dummy column with its own Ccol and CS0
 shares in the same way, and its CS0 then splits with an equal, discharged CS1
 to give REF = V_CS/2. The dummy column holds eight absent and eight off cells,
-the mean load of a data column, so REF stays centred for any contents. A
-PMOS-input StrongARM latch compares GBL with REF, and an output latch holds the
-bit until the next read. The output latch is cleared while the clamps are on,
+the mean load of a data column. A bit line is held at ground whenever its
+column is not selected. A PMOS-input StrongARM latch compares GBL with REF,
+and an output latch holds the bit until the next read. The output latch is cleared while the clamps are on,
 so DOUT stays low from wake until the first read.
 
 The macro contains no feedback amplifier and no self-biased block (no bias
@@ -53,31 +53,48 @@ The block diagram below shows one group and the shared periphery.
 
 ## 2. Results
 
-Table 1 gives the figures of the schematic from one whole run of `.ci/run` on a
-clean clone (2026-12-22, `signoff run signoff/tahsel.toml`, 13 minutes on 8
-cores). No layout exists yet, so no figure comes from an extracted netlist, and
-the real-number model is not built. The corners are tt (1.8 V, 27 C), slow (ss,
+Table 1 gives the figures of one whole run of `.ci/run` on a clean clone with
+an empty HOME (2026-12-23, commit c351e34, 832 s on 8 cores). Group 0 is the
+drawn layout in every bench, as the netlist that `signoff` extracts from it
+(capacitance only). Groups 1 to 3 and the periphery are schematics, and groups
+1 to 3 carry wire estimates taken from the extracted group 0. `signoff` labels
+these rows "on the schematic" because the periphery is not drawn. The
+real-number model is not built. The corners are tt (1.8 V, 27 C), slow (ss,
 1.5 V, -40 C, high R and C) and fast (ff, 1.95 V, 85 C, low R and C).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | wrong bits, all 64 words of the mixed pattern | 0 | 0 | 0 | 0 |
-| sense edge to valid DOUT, worst read and bit (ns) | at most 10 | 3.19 | 7.53 | 2.78 |
-| GBL above REF at sense enable, worst 1 read (mV) | at least 120 | 645 | 506 | 709 |
-| REF above GBL at sense enable, worst 0 read (mV) | at least 120 | 692 | 543 | 764 |
+| sense edge to valid DOUT, worst read and bit (ns) | at most 10 | 3.60 | 8.25 | 3.13 |
+| GBL above REF at sense enable, worst 1 read (mV) | at least 120 | 532 | 434 | 573 |
+| REF above GBL at sense enable, worst 0 read (mV) | at least 120 | 581 | 470 | 629 |
 | wake edge to first valid data (clocks) | at most 4 | 4 | 4 | 4 |
-| PD pin released 5 ns before an edge, to valid data (ns) | | 65.0 | 65.0 | 65.0 |
-| PD pin released 1 ns after an edge, to valid data (ns) | | 82.1 | 86.5 | 81.8 |
-| smallest gap, PRE off to SHARE on (ns) | | 0.43 | 0.84 | 0.35 |
-| smallest gap, SHARE off to SPLIT on (ns) | | 1.14 | 1.09 | 1.16 |
-| smallest gap, SPLIT to SAE (ns) | | 0.91 | 1.63 | 0.77 |
-| supply power, reading continuously (uW) | at most 250 at tt | 116.7 | 77.4 | 162.0 |
-| header current into the gated rail, down (nA) | at most 500 at fast | | | 1.63 |
-| standby supply current, down, sequencer left out (nA) | | | | 1.02 |
-| sense amplifier offset sigma, 100 samples at 0.4 V (mV) | at most 10 | 6.75 | | |
+| PD pin released 5 ns before an edge, to valid data (ns) | | 68.6 | 73.2 | 68.0 |
+| PD pin released 1 ns after an edge, to valid data (ns) | | 82.6 | 87.3 | 82.0 |
+| REF against half of V_CS, worst 1 read (%) | at most 2 (project) | 5.2 | 4.8 | 6.1 |
+| supply power, reading continuously (uW) | at most 250 at tt | 153.7 | 101.9 | 206.1 |
+| header current into the gated rail, down (nA) | at most 500 at fast | | | 1.72 |
+| standby supply current, down, sequencer left out (nA) | | | | 2.07 |
+| sense amplifier offset sigma, 100 samples at 0.4 V (mV) | at most 10 | 6.78 | | |
 | misreads of one column, 100 samples, 1.5 V | 0 | | 0 | |
+| sense edge to valid DOUT of one column, worst of 100 samples (ns) | at most 10 (project) | | 9.28 | |
 | misreads of one column, 100 samples, 1.4 V (stretch) | 0 | | 0 | |
-| BL, GBL and CS0 spread at the end of share (mV) | at most 10 | | 0.022 | |
+| BL, GBL and CS0 spread at the end of share (mV) | at most 10 | | 1.20 | |
+
+The REF row misses its 2% on the drawn group alone (groups 1 to 3 lie within
+1.1%), and it stands in `signoff/pending` with its cause (design note 5.9). At
+1.4 V every sample still reads correctly, but the slowest takes 16.9 ns from
+the sense edge to DOUT, so the stretch row holds only because SAE is held to
+the next rising edge. The phase gaps, the pulse counts and the crossings of
+the specification's ranges are in `doc/crossings.rst`.
+
+The drawn configuration `signoff/group_slice_g0.toml` ends in SIGNOFF PASS in
+the same run. Group 0 is clean in the kit's KLayout deck and in Magic's full
+rules, matches its schematic in LVS (170 devices, 40 ports), measures 4521 um2
+(39 um by 116 um, the LVS area figure) and reads 0, 1, 1 and 0 through the
+column bench at all three corners. The four groups with the decoder, phase
+generator and header are estimated at about 0.022 mm2. The layout is shown in
+`doc/group_slice_g0_layout.png`.
 
 The power figure counts the macro's transistors. The sequencer runs as logic
 in d_cosim and draws no supply current in simulation, so its share (about
