@@ -268,8 +268,9 @@ and unbalanced the split, so it was dropped. CS0R and CS1R now carry 17.6 and
 --------------------------------------
 The drawn OUT and OUTB carry 14.5 fF of wiring each, against the 1 fF that the
 schematic estimated, and the latch regenerates more slowly. At slow the
-column bench's sense delay rose from 6.6 ns (schematic) to 8.4 ns, and the
-worst of 100 mismatch samples is 9.25 ns against the 10 ns row. Shorter
+column bench's sense delay rose from 6.6 ns (schematic) to 8.1 ns, and the
+worst of 100 mismatch samples is 9.28 ns against the 10 ns row (clean-clone
+CI run at commit c351e34). Shorter
 OUT and OUTB routes, or a stronger cross-coupled pair, would win back about
 1.5 ns.
 

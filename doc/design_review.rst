@@ -166,7 +166,9 @@ from runs of the extracted group 0 unless the table says otherwise.
        (``t_sense_ns``), and the project row ``column_sense_delay`` holds it
        to 10 ns over 100 samples at slow. The input pair was not changed,
        because neither case came near the limit on the schematic (7.35 ns
-       at slow, 4.24 ns at fs, 1.5 V, -40 C, 100 samples each).
+       at slow, 4.24 ns at fs, 1.5 V, -40 C, 100 samples each). With group
+       0 drawn and extracted the worst sample at slow takes 9.28 ns (design
+       note 5.6).
      - ``benches/column.sp``, row ``column_sense_delay`` in CI; fs at
        1.5 V, -40 C in ``doc/crossings.rst``
    * - F2
