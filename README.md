@@ -58,7 +58,8 @@ an empty HOME (2026-12-23, commit c351e34, 832 s on 8 cores). Group 0 is the
 drawn layout in every bench, as the netlist that `signoff` extracts from it
 (capacitance only). Groups 1 to 3 and the periphery are schematics, and groups
 1 to 3 carry wire estimates taken from the extracted group 0. `signoff` labels
-these rows "on the schematic" because the periphery is not drawn. The
+these rows "on the schematic", while its notes name every block simulated from
+its SPICE netlist, and group 0 is not among them. The
 real-number model is not built. The corners are tt (1.8 V, 27 C), slow (ss,
 1.5 V, -40 C, high R and C) and fast (ff, 1.95 V, 85 C, low R and C).
 
