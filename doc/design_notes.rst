@@ -300,11 +300,13 @@ loads across the four groups.
 
 5.9 REF above half of V_CS in the drawn group
 ---------------------------------------------
-With its bit lines held at ground, the drawn group's REF sits 1.7 to 2.5%
-above half of V_CS on column 0 and up to 6.1% on column 3 (read bench, fast),
-against 2% or better in the schematic groups. GBL couples about 1 fF to each
-unselected bit line, which now loads it like a capacitor to ground, while
-GBLR has no such neighbours. A longer discharge device (L = 1 um) changed
-nothing, which rules out the select overlap. The fix belongs in the layout, a
-shield between GBL and the bit lines or the same coupling on GBLR, and is not
-made. The margins keep more than 430 mV against the 120 mV rows.
+The drawn group's REF sits above half of V_CS by 2.1, 2.4, 3.8 and 5.2% on
+columns 0 to 3 at tt (read bench, 6.1% worst at fast), against 1.1% or better
+in the schematic groups. On column 0 at slow it moved from -0.8% to +1.7%
+when the unselected bit lines were held at ground (note 5.8), so the grounded
+neighbours load the data side more than the dummy side. The error does not
+follow the extracted coupling of each column's bit line and GBL to its
+grounded neighbours, though, which is largest for columns 1 and 2. A longer
+discharge device (L = 1 um) changed nothing, which rules out the select
+overlap. The cause is not found yet. The margins keep more than 430 mV
+against the 120 mV rows.

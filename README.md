@@ -83,7 +83,7 @@ real-number model is not built. The corners are tt (1.8 V, 27 C), slow (ss,
 | BL, GBL and CS0 spread at the end of share (mV) | at most 10 | | 1.20 | |
 
 The REF row misses its 2% on the drawn group alone (groups 1 to 3 lie within
-1.1%), and it stands in `signoff/pending` with its cause (design note 5.9). At
+1.1%), and it stands in `signoff/pending` (design note 5.9). At
 1.4 V every sample still reads correctly, but the slowest takes 16.9 ns from
 the sense edge to DOUT, so the stretch row holds only because SAE is held to
 the next rising edge. The phase gaps, the pulse counts and the crossings of
