@@ -295,7 +295,7 @@ cshunt). Each bit line's discharge device now takes its gate from the complement
 of its own select (CSELB0 to CSELB3, CSELBR for the dummy), so a bit line is
 held at ground whenever it is not selected, not only during precharge. The
 discharge turns off one inverter after the select turns on, which costs a 1
-read about 35 mV of margin at slow (459 mV against 493 mV). PRE loses 64 gate
+read about 35 mV of margin at slow (459 mV against 493 mV). PRE loses 32 gate
 loads across the four groups.
 
 5.9 REF above half of V_CS in the drawn group

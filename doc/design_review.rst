@@ -207,7 +207,7 @@ from runs of the extracted group 0 unless the table says otherwise.
        budget, and the share networks spend 10 to 25 times a full swing of
        the same bit lines.
      - the datasheet's energy comparison, no row
-     - Not addressed here. PRE lost 64 gate loads when the bit-line
+     - Not addressed here. PRE lost 32 gate loads when the bit-line
        discharge moved to the select complements (design note 5.8). The
        full-swing comparison belongs to the datasheet.
      - listed as ``datasheet`` in ``signoff/pending``
