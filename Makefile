@@ -118,3 +118,7 @@ build/crossings/%.log:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- model, logic and energy
+# Each adds its own sources to all and its own targets.
+include $(sort $(wildcard mk/*.mk))
