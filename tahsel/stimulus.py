@@ -76,14 +76,22 @@ def power_down_time(read):
     return edge(read.sense_edge - 1) + PD_IN_SHARE * PERIOD
 
 
-def _pwl(changes, start):
-    """PWL text for a logic level that starts at `start` and toggles at each time."""
+def _pwl(changes, start, shift=""):
+    """PWL text for a logic level that starts at `start` and toggles at each time.
+
+    A `shift` expression is added to every time, for edges that follow the duty
+    parameter.
+    """
     points = [("0", "{vdd}" if start else "0")]
     level = start
+
+    def stamp(time):
+        return f"{{{time * 1e9:.4f}n{shift}}}" if shift else f"{time * 1e9:.4f}n"
+
     for time in changes:
         before, after = ("{vdd}", "0") if level else ("0", "{vdd}")
-        points.append((f"{(time - EDGE_TIME / 2) * 1e9:.4f}n", before))
-        points.append((f"{(time + EDGE_TIME / 2) * 1e9:.4f}n", after))
+        points.append((stamp(time - EDGE_TIME / 2), before))
+        points.append((stamp(time + EDGE_TIME / 2), after))
         level = not level
     if not changes:
         points.append(("1n", points[0][1]))
@@ -174,10 +182,13 @@ def column_sources():
         f"Vclamp clamp_source 0 PWL({_pwl([edge(CLAMP_RELEASE_EDGE) + delay], 1)})",
         f"Rclamp clamp_source CLAMP {SOURCE_OHMS}",
     ]
+    # The falling-edge copies move with the clock's falling edge.
+    duty_shift = f"+(duty-0.5)*{PERIOD * 1e9:.4f}n"
     for name, spans in pulses.items():
         changes = [time for span in spans for time in span]
         changes = [time for time in changes if changes.count(time) == 1]
-        lines.append(f"V{name.lower()} {name.lower()}_source 0 PWL({_pwl(changes, 0)})")
+        shift = duty_shift if name.endswith("N") else ""
+        lines.append(f"V{name.lower()} {name.lower()}_source 0 PWL({_pwl(changes, 0, shift)})")
         lines.append(f"R{name.lower()} {name.lower()}_source {name} {SOURCE_OHMS}")
     for bit in range(ADDRESS_BITS):
         steps = [(start + delay, (word >> bit) & 1) for start, word in zip(read1, COLUMN_WORDS)]

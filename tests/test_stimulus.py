@@ -52,8 +52,9 @@ def test_column_flop_outputs_follow_the_edges():
     text = stimulus.column_sources()
     # RD1 of the first read rises one clock-to-output after edge 2 (50 ns)
     assert "Vrd1 rd1_source 0 PWL(0 0 50.9000n 0 51.1000n {vdd} 70.9000n {vdd} 71.1000n 0" in text
-    # RD1N is the same pulse half a period later
-    assert "Vrd1n rd1n_source 0 PWL(0 0 60.9000n 0 61.1000n {vdd}" in text
+    # RD1N is the same pulse half a period later, moved with the duty cycle
+    assert ("Vrd1n rd1n_source 0 PWL(0 0 {60.9000n+(duty-0.5)*20.0000n} 0 "
+            "{61.1000n+(duty-0.5)*20.0000n} {vdd}") in text
     assert "Vra0 ra0_source 0 PWL(0 0 1n 0)" in text
 
 
