@@ -51,3 +51,15 @@ def test_bad_contents_stop_generation(tmp_path):
         array.write(bad, tmp_path / "out")
     assert array.main([str(bad), str(tmp_path / "out")]) == 1
     assert not (tmp_path / "out" / "array_slice_g0.spice").exists()
+
+
+def test_group_load_word_line_wire_is_three_groups():
+    # group_load.spice stands for groups 1 to 3, whose word-line wire is
+    # written by hand there and generated here.
+    per_group = dict(array.WIRE_LOADS)["WL0"]
+    assert per_group.endswith("f")
+    expected = 3 * float(per_group[:-1])
+    text = Path("netlist/group_load.spice").read_text()
+    values = re.findall(r"^CwireWL\d+\s+WL\d+\s+VSS\s+(\S+)f$", text, re.MULTILINE)
+    assert len(values) == array.ROWS
+    assert all(float(value) == expected for value in values)
