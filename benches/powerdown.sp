@@ -3,16 +3,18 @@
 * powerdown.sp    Header and standby current while down
 * -----------------------------------------------------------------------------
 
-.include ../netlist/tahsel_macro.spice
+* The sequencer is the flow's routed netlist in kit-cell transistors, so its
+* leakage is part of the standby current (make all builds it).
+.include ../build/flow/tahsel_macro_gates.spice
 
 Vsupply VDD 0 {vdd}
 Xdut CLK PD RD A0 A1 A2 A3 A4 A5 DOUT0 DOUT1 DOUT2 DOUT3 VDD 0 tahsel_macro
 
 * ------------------------------------------------------------------ pins
-* The pins hold still for 20 us before the clock and A0 start. The operating
-* point has the clamps off (the sequencer resets at about 1.3 ns), and the
-* always-on nodes and VDDG take several microseconds to settle at fast, which
-* long steps cover cheaply while nothing switches.
+* The pins hold still for 20 us before the clock and A0 start. PD holds the
+* sequencer's flops in reset from the operating point on, and the always-on
+* nodes and VDDG take several microseconds to settle at fast, which long steps
+* cover cheaply while nothing switches.
 Vclk clk_source 0 PULSE(0 {vdd} 20009.9n 0.2n 0.2n 9.8n 20n)
 Rclk clk_source CLK 200
 Vpd pd_source 0 {vdd}
@@ -40,9 +42,6 @@ Cload3 DOUT3 0 20f
 
 .control
 set num_threads=1
-* ngspice drops trtol to 1 for the whole circuit when XSPICE devices are
-* present, which triples the run; the bridges' 200 ps edges need no more.
-set xtrtol=7
 save v(xdut.vddg) v(dout0) i(vsupply)
 save @m.xdut.xheader.xmh.msky130_fd_pr__pfet_01v8_hvt[id]
 save @m.xdut.xheader.xmh.msky130_fd_pr__pfet_01v8_hvt[ibd]
@@ -89,6 +88,5 @@ end
 let i_gated_na = 1e9 * i_gated
 let i_standby_na = 1e9 * standby_steady
 print i_gated_na i_standby_na vddg_down vddg_slope_mv_us dout_down
-echo "note: i_standby_na leaves the sequencer out; it runs as logic in d_cosim and draws no supply current"
 .endc
 .end

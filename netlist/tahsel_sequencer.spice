@@ -4,11 +4,14 @@
 * Compiled with: iverilog -g2012 -o build/rtl/tahsel_sequencer.vvp
 *                rtl/tahsel_sequencer.sv
 *
-* Clock to output is 1.30 ns on every edge at every corner: the slow
-* clock-to-output of sky130_fd_sc_hd__dfrtp_1 (ss, -40 C, 1.44 V, 0.2 ns clock
-* slew, 10 fF load, worst of rise and fall). It is split into 10 ps of input
-* bridge, 1.19 ns in d_cosim and half of the 200 ps output edge. The input
-* bridges delay every pin alike, so set-up to the clock is unchanged.
+* Clock to output is 1.30 ns on every edge at every corner. The flow's routed
+* netlist as kit-cell transistors takes 1.27 ns at slow, 0.63 ns at tt and
+* 0.48 ns at fast (benches/sequencer_timing.sp, project row
+* sequencer_clock_to_output). The flow's own timing with the ss_n40C_1v44
+* library and its 5% derate gives about 2.9 ns; that library is characterised
+* at 1.44 V, below the slow corner's 1.5 V. The 1.30 ns is split into 10 ps of
+* input bridge, 1.19 ns in d_cosim and half of the 200 ps output edge. The
+* input bridges delay every pin alike, so set-up to the clock is unchanged.
 
 .subckt tahsel_sequencer CLK PD RD A0 A1 A2 A3 A4 A5 HDR_ON CLAMP RD1 RD1N RD2
 + RD2N RA0 RA1 RA2 RA3 RA4 RA5 VDD VSS
