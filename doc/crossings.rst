@@ -110,10 +110,15 @@ samples.
 The column bench also runs at the slow corner with a clock duty cycle of 45%
 and 55% (``--at duty=0.45`` and ``duty=0.55``). The deck's clock takes its high
 time from the ``duty`` parameter, and the clock's high time in these runs is
-9.0 ns and 11.0 ns. The column bench's sources for the falling-edge flops (RD1N,
-RD2N) stay at half a period, so its duty runs move only the phases that the
-clock itself ends. The read bench runs the sequencer, whose falling-edge flops
-follow the clock, so it also runs at slow with both duty cycles.
+9.0 ns and 11.0 ns. In the runs of section 3 the column bench's sources for
+the falling-edge flops (RD1N, RD2N) stayed at half a period, so its duty runs
+moved only the phases that the clock itself ends. The read bench runs the
+sequencer, whose falling-edge flops follow the clock, so it also runs at slow
+with both duty cycles. The column stimulus now moves RD1N and RD2N with the
+duty parameter, and one column run at slow with 45% duty after that change
+(``signoff sim signoff/tahsel.toml column --corner slow --at duty=0.45``,
+commit 011bd45) read 0, 1, 1 and 0 correctly with a sense delay of 8.06 ns and
+margins of 458 mV and 469 mV.
 
 The offset search of sa_offset gives the systematic offset of one nominal
 amplifier. The offset row of the specification is a sigma over 100 samples,
