@@ -6,7 +6,7 @@
 .include ../netlist/power_header.spice
 .include ../netlist/row_decoder.spice
 .include ../netlist/phase_gen.spice
-.include ../netlist/tahsel_sequencer.spice
+.include ../build/flow/tahsel_sequencer_gates.spice
 .include ../netlist/column_select.spice
 .include ../netlist/share_network.spice
 .include ../netlist/reference.spice
@@ -61,10 +61,12 @@ CwireDOUT DOUT VSS 5f
 * Sequencer
 * -----------------------------------------------------------------------------
 
-* One sequencer drives both reads. It runs as logic in d_cosim and draws no
-* supply current, so its energy is not in either figure.
+* One sequencer drives both reads. It is the flow's routed netlist in kit-cell
+* transistors (make all builds it), on a supply of its own, so its energy is
+* printed apart and belongs to either read.
+Vsequencer VDDS 0 {vdd}
 Xsequencer CLK PD RD A0 A1 A2 A3 A4 A5 HDR_ON CLAMP RD1 RD1N RD2 RD2N
-+ RA0 RA1 RA2 RA3 RA4 RA5 VDD 0 tahsel_sequencer
++ RA0 RA1 RA2 RA3 RA4 RA5 VDDS 0 tahsel_sequencer
 
 * pin wire estimates
 CwireCLK CLK 0 10f
@@ -237,14 +239,11 @@ CloadF3 DOUTF3 0 20f
 
 .control
 set num_threads=1
-* ngspice drops trtol to 1 for the whole circuit when XSPICE devices are
-* present, which triples the run; the bridges' 200 ps edges need no more.
-set xtrtol=7
 save v(clk) v(pd) v(vdd) v(vddg) v(vddf) v(vddgf)
 save v(dout0) v(dout1) v(dout2) v(dout3) v(doutf0) v(doutf1) v(doutf2) v(doutf3)
 save i(vsupply) i(vheader) i(vdriver) i(vrail) i(vphase) i(vdecoder) i(vselect)
 save i(vshare) i(vreference) i(vsense) i(vlatch)
-save i(vfull) i(vrail_full) i(vcontrol_full) i(vdecoder_full) i(vcolumn_full)
+save i(vsequencer) i(vfull) i(vrail_full) i(vcontrol_full) i(vdecoder_full) i(vcolumn_full)
 run
 set filetype=binary
 write energy.raw

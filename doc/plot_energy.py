@@ -4,7 +4,8 @@
 """python3 doc/plot_energy.py ENERGY_LOG OUT.png [CORNER]
 
 ENERGY_LOG is the output of the energy bench (make energy). The plot shows
-the energy per read of both reads and the CSBL energy of each block.
+the energy per read of both reads, the CSBL energy of each block and the
+sequencer's, which drives both reads and is in neither read figure.
 """
 
 import sys
@@ -24,6 +25,7 @@ BLOCKS = [
     ("sense_latch_pj", "sense amplifiers, latches"),
     ("decoder_pj", "decoder"),
     ("header_array_pj", "header, array"),
+    ("sequencer_pj", "sequencer (both reads)"),
 ]
 
 
@@ -53,11 +55,10 @@ def main(argv):
     reads.tick_params(labelsize=8)
 
     # CSBL blocks
-    names = [label for _, label in BLOCKS] + ["sequencer"]
-    energies = [figures[key] for key, _ in BLOCKS] + [0.0]
+    names = [label for _, label in BLOCKS]
+    energies = [figures[key] for key, _ in BLOCKS]
     rows = blocks.barh(names, energies, color="tab:blue")
-    labels = [f"{value:.2f}" for value in energies[:-1]] + ["not simulated"]
-    blocks.bar_label(rows, labels=labels, fontsize=8, padding=2)
+    blocks.bar_label(rows, fmt="%.2f", fontsize=8, padding=2)
     blocks.invert_yaxis()
     blocks.set_xlabel("CSBL energy per read (pJ)")
     blocks.set_xlim(0, max(energies) * 1.35)

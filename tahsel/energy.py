@@ -190,6 +190,9 @@ def measure(folder, contents=CONTENTS):
     figures["wake_pj"] = energy(time, vdd * -drawn(raw, "vsupply"), wake_start, start) * 1e12
     figures["full_swing_wake_pj"] = energy(time, vector(raw, "v(vddf)") * -drawn(raw, "vfull"),
                                            wake_start, start) * 1e12
+    sequencer = energy(time, vector(raw, "v(vdd)") * -drawn(raw, "vsequencer"), start, stop)
+    figures["sequencer_pj"] = sequencer / count * 1e12
+    figures["sequencer_wake_pj"] = energy(time, vdd * -drawn(raw, "vsequencer"), wake_start, start) * 1e12
     figures["window_ns"] = (stop - start) * 1e9
     figures["vdd_v"] = float(np.median(vdd))
     return figures
@@ -228,7 +231,7 @@ def main(argv):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print("note: energies are supply energy over the back-to-back reads divided by their count, leakage included")
-    print("note: sequencer not simulated; it runs as logic in d_cosim and draws no supply current")
+    print("note: the sequencer has a supply of its own and drives both reads; its energy is in neither read figure")
     if figures["csbl_errors"] or figures["full_swing_errors"]:
         print("error: a read returned a wrong bit, so its energy does not stand", file=sys.stderr)
         return 1

@@ -149,8 +149,9 @@ def _figure(figures, name, path):
 def corner_frame(energy_log, powerdown_log, liberty, table=TABLE):
     energy = read_figures(energy_log)
     down = read_figures(powerdown_log)
-    read_j = _figure(energy, "csbl_pj", energy_log) * 1e-12
-    wake_j = _figure(energy, "wake_pj", energy_log) * 1e-12
+    # The sequencer has a supply of its own in the energy bench.
+    read_j = (_figure(energy, "csbl_pj", energy_log) + _figure(energy, "sequencer_pj", energy_log)) * 1e-12
+    wake_j = (_figure(energy, "wake_pj", energy_log) + _figure(energy, "sequencer_wake_pj", energy_log)) * 1e-12
     vdd = _figure(energy, "vdd_v", energy_log)
     standby_a = _figure(down, "i_standby_na", powerdown_log) * 1e-9
     total, parts = frame(read_j, wake_j, standby_a, vdd)

@@ -25,6 +25,8 @@ FULL = {"vcontrol_full": 7e-6, "vdecoder_full": 8e-6, "vcolumn_full": 9e-6}
 FULL_DRIVER = 2e-6
 
 
+SEQUENCER = 3e-6        # sequencer supply current (A)
+
 def steps(time, points):
     """A logic level that starts low and takes each (time, level) in turn."""
     value = np.zeros_like(time)
@@ -71,6 +73,7 @@ def waveforms(flipped=(), supply_scale=1.0, rail_extra=0.0):
         vectors[f"i({name})"] = np.full_like(time, current)
     vectors["i(vrail_full)"] = np.full_like(time, full_rail)
     vectors["i(vfull)"] = np.full_like(time, -(full_rail * VDDG / VDD + 1e-6 + FULL_DRIVER))
+    vectors["i(vsequencer)"] = np.full_like(time, -SEQUENCER)
     return vectors
 
 
@@ -108,6 +111,7 @@ def test_known_energies(run):
     full = VDD * (sum(FULL.values()) * VDDG / VDD + 1e-6 + FULL_DRIVER)
     assert figures["full_swing_pj"] == pytest.approx(full * read_time * 1e12, rel=1e-3)
     assert figures["full_swing_column_pj"] == pytest.approx(VDDG * 9e-6 * read_time * 1e12, rel=1e-3)
+    assert figures["sequencer_pj"] == pytest.approx(VDD * SEQUENCER * read_time * 1e12, rel=1e-3)
     assert abs(figures["block_sum_error_pct"]) < 1e-6
     assert figures["wake_pj"] == pytest.approx(supply * read_time * 1e12, rel=1e-3)
     assert figures["vdd_v"] == pytest.approx(VDD)
@@ -148,7 +152,7 @@ def test_clean_run_prints_figures_and_the_sequencer_note(run, capsys):
     assert energy.main([str(run())]) == 0
     out = capsys.readouterr().out
     assert "csbl_pj = " in out and "full_swing_pj = " in out
-    assert "sequencer not simulated" in out
+    assert "sequencer_pj = " in out and "in neither read figure" in out
 
 
 def test_missing_run_fails(tmp_path):

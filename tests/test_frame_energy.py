@@ -114,7 +114,7 @@ def write_logs(folder, energy_text, powerdown_text):
 
 def test_corner_from_logs(tmp_path):
     energy_log, powerdown_log = write_logs(
-        tmp_path, "csbl_pj = 4\nwake_pj = 10\nvdd_v = 1.8\n",
+        tmp_path, "csbl_pj = 3\nsequencer_pj = 1\nwake_pj = 8\nsequencer_wake_pj = 2\nvdd_v = 1.8\n",
         "i_gated_na = 1.5\ni_standby_na = 2\nnote: i_standby_na leaves the sequencer out\n")
     figures, notes = frame_energy.corner_frame(energy_log, powerdown_log, SAMPLE, CELLS)
     awake = (2 + 2 * 64) * 20e-9
@@ -124,14 +124,14 @@ def test_corner_from_logs(tmp_path):
 
 
 def test_main_fails_on_a_liberty_without_the_table_cells(tmp_path, capsys):
-    energy_log, powerdown_log = write_logs(tmp_path, "csbl_pj = 4\nwake_pj = 10\nvdd_v = 1.8\n",
+    energy_log, powerdown_log = write_logs(tmp_path, "csbl_pj = 3\nsequencer_pj = 1\nwake_pj = 8\nsequencer_wake_pj = 2\nvdd_v = 1.8\n",
                                            "i_standby_na = 2\n")
     assert frame_energy.main([f"tt={energy_log},{powerdown_log},{SAMPLE}"]) == 1
     assert "no cell sky130_fd_sc_hd__dfxtp_1" in capsys.readouterr().err
 
 
 def test_standby_figure_missing_fails(tmp_path):
-    energy_log, powerdown_log = write_logs(tmp_path, "csbl_pj = 4\nwake_pj = 10\nvdd_v = 1.8\n",
+    energy_log, powerdown_log = write_logs(tmp_path, "csbl_pj = 3\nsequencer_pj = 1\nwake_pj = 8\nsequencer_wake_pj = 2\nvdd_v = 1.8\n",
                                            "i_gated_na = 1.5\n")
     with pytest.raises(EnergyError, match="no figure i_standby_na"):
         frame_energy.corner_frame(energy_log, powerdown_log, SAMPLE)
@@ -143,7 +143,7 @@ def test_bad_argument_fails(capsys):
 
 
 def test_main_names_the_runs_it_read(tmp_path, capsys):
-    energy_log, powerdown_log = write_logs(tmp_path, "csbl_pj = 4\nwake_pj = 10\nvdd_v = 1.8\n",
+    energy_log, powerdown_log = write_logs(tmp_path, "csbl_pj = 3\nsequencer_pj = 1\nwake_pj = 8\nsequencer_wake_pj = 2\nvdd_v = 1.8\n",
                                            "i_standby_na = 2\n")
     liberty = KIT_LIBERTY / "sky130_fd_sc_hd__tt_025C_1v80.lib"
     assert frame_energy.main([f"tt={energy_log},{powerdown_log},{liberty}"]) == 0
@@ -151,3 +151,10 @@ def test_main_names_the_runs_it_read(tmp_path, capsys):
     assert f"energy from {energy_log}, standby from {powerdown_log}" in out
     assert "(25 C, 1.8 V)" in out
     assert "tt_frame_nj = " in out and "tt_table_frame_nj = " in out
+
+
+def test_sequencer_figure_missing_fails(tmp_path):
+    energy_log, powerdown_log = write_logs(tmp_path, "csbl_pj = 3\nwake_pj = 8\nsequencer_wake_pj = 2\nvdd_v = 1.8\n",
+                                           "i_standby_na = 2\n")
+    with pytest.raises(frame_energy.EnergyError, match="sequencer_pj"):
+        frame_energy.corner_frame(energy_log, powerdown_log, SAMPLE, CELLS)
