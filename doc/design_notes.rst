@@ -150,6 +150,28 @@ RD2 and the inverted clock) and falls at the next rising edge, before the next
 PRE. All 100 column samples at 1.4 V, slow, then read correctly, and the
 sense delay at slow grew from 7.3 to 7.5 ns through the slower AOI gate.
 
+3.7 Phase generator energy above its budget
+-------------------------------------------
+The energy plan gave phase generation 1.2 pJ a read at tt. The energy bench
+(tt, group 0 extracted, 16 back-to-back reads) measures 2.60 pJ for phase_gen
+out of 5.55 pJ a read. A column bench run at tt with phase_gen on its own
+supply branch (words 0 and 12, groups 1 to 3 as their gate load) drew
+3.17 pJ a read, which splits as follows:
+
+- the output stages of the 13 lines that switch on every read took 2.4 pJ
+- the clock buffers, delay chains and decode gates took about 0.8 pJ
+- with the 20 fF distribution estimates removed, the total fell by 0.86 pJ
+
+Each of these lines carries the switch or select gates of four groups, about
+10 fF of wire inside each group (group 0's extraction gives 8 to 21 fF), and the
+20 fF estimate for the run across the groups. The estimate does not overstate the wire,
+because groups 1 to 3 carry no control-line wire of their own. The lines alone
+need about 2 pJ at 1.8 V with ideal drivers, so the 1.2 pJ budget cannot be met
+with the present switch sizes. The largest single load is CS0PRE (about 97 fF
+of precharge gates), whose width keeps the data and reference V_S0 together
+(note 2.4), so it was not cut. phase_gen is unchanged, the budget stays unmet,
+and the active power row holds (153.7 uW at tt against 250 uW).
+
 4. Benches
 ==========
 
@@ -310,3 +332,108 @@ grounded neighbours, though, which is largest for columns 1 and 2. A longer
 discharge device (L = 1 um) changed nothing, which rules out the select
 overlap. The cause is not found yet. The margins keep more than 430 mV
 against the 120 mV rows.
+
+The model bench's share runs (section 6) give the cause. As share ends the
+column select turns off, and the charge it leaves moves GBL by +0.70 fC on
+column 0 and -0.51, -0.73 and -2.09 fC on columns 1 to 3 at tt (1 reads,
+extracted group 0), while CS0R sees +0.45 to +0.52 fC on every column. On
+column 3 that is about 35 mV of GBL against 59 fF, close to its 5.2% (30 mV)
+of REF error. The select devices are the same on every column, so the
+difference lies in how the drawn CSEL and CSELB lines of each column couple
+to GBL.
+
+6. Model
+========
+
+6.1 Switch and line charge dominates the model's error
+------------------------------------------------------
+The first model took the switch charge from one share run of column 0 at
+equal levels and missed the transistors by 18.5 mV at tt. Switches and lines
+lower V_CS by 60 to 85 mV at tt (-7.9 to -11.3 fC on the data side and -7.8 to
+-9.4 fC on the reference side), and the charge depends on the column and on
+the levels that the share starts from. The model now takes it for each column
+from share runs that start 1 ns inside PRE, from the precharge levels. The
+model then agrees within 7.96, 3.91 and 7.13 mV at tt, slow and fast.
+
+6.2 Select PMOS leakage at fast
+-------------------------------
+A share run that waited 1.7 ns at VDD with PRE off before share missed by
+17.7 mV at fast. The low-threshold PMOS halves of the unselected selects leak
+from GBL and GBLR (28 mV and 44 mV over that wait). The same leakage acts in
+the real gap between PRE and SHARE, so the share runs now start inside PRE.
+
+6.3 REF on a 0 read
+-------------------
+REF is 2 to 7 mV lower on a 0 read than on a 1 read, through the coupling of
+the falling data side to the reference. The model carries it as a charge of
+its own for each column.
+
+6.4 Simulator traps in the model bench
+--------------------------------------
+ngspice's ``alterparam`` changes only the first parameter on its line and
+ignores the rest without a message, so each source is altered on its own
+line. Icarus 13 passes no string parameter on from a parent's parameter and
+takes no string as a case expression, so the contents file is a plusarg and
+the parameter names are compared in an if chain. A 2.6 ns SAE pulse decides
+nothing at slow in the offset search, which now uses a 12 ns pulse and eight
+halvings (0.8 mV).
+
+7. Sequencer and flow
+=====================
+
+7.1 Reset left every output unknown in Icarus
+---------------------------------------------
+The flops reset on the rising edge of PD. With PD held high from time zero
+there is no edge, so all 12 outputs stayed unknown. The reset is now PD
+through an always_comb, which the language runs once at time zero after every
+process has started, so the flops see their reset as silicon flops would.
+Synthesis sees a wire.
+
+7.2 Clock waveform lost in the stock flow
+-----------------------------------------
+The global route step defines the clock again from its period alone, which
+drops the 45% high time. The constraints are read again after global route.
+
+7.3 Hold of RD and A at the CLK pin
+-----------------------------------
+RD and A hold 0 ns at the pin, but the clock reaches the flops about 1.1 ns
+later at slow, through the OR with PD and the tree. A mux2 load select took
+1.2 ns from its select at slow, so the set-up left no room for hold buffers,
+and hold at slow was -0.65 ns. A registered ``ready`` term, plain gates in
+place of mux2 cells, and input buffers chosen for the better of their own
+set-up and hold brought it to +0.34 ns.
+
+7.4 Output buffers became delay cells
+-------------------------------------
+With the outputs unconstrained, the flow put delay cells on them and gave
+4.25 ns from clock to RD1 at slow. The outputs are now bounded at 3 ns (RD1,
+RD2 and RA) and 5 ns (the others).
+
+7.5 Clock to output of the d_cosim sequencer
+--------------------------------------------
+The flow's timing gives about 2.9 ns from CLK to RD1, RD2 and RA with the
+ss_n40C_1v44 library and its 5% derate, against the 1.30 ns that the read
+bench's d_cosim wrapper takes. Simulated as kit-cell transistors at the slow
+corner (1.5 V), the routed netlist takes 1.27 ns, so the wrapper keeps 1.30 ns.
+The project row ``sequencer_clock_to_output`` holds the routed netlist to it
+at every corner. A read of the whole macro with the routed sequencer as
+transistors (``make read-gates``) gave 8.19 ns of sense delay at slow against
+8.25 ns with the wrapper.
+
+7.6 Flow tool traps
+-------------------
+OpenROAD's ``insert_buffer -load_pins`` crashed, so hold padding at single
+pins was dropped. The flow's make broke when run from another make (the
+caller's job server and flags), so the script clears them. Icarus crashed on a
+task that takes a dynamic array, so the logic bench uses fixed arrays.
+
+8. Energy benches
+=================
+
+8.1 KLU stopped the energy deck at fast
+---------------------------------------
+With each block's supply pin behind its own 0 V source, KLU took steps of tens
+of picoseconds from the header turn-on and stopped with "timestep too small"
+on the output latches' branch at 53.9 ns at fast. The deck uses the sparse
+solver, which took 5.0 minutes at tt against 17.6 with KLU, with every figure
+within 0.3%.

@@ -5,7 +5,7 @@
 FLOW_WORK = build/flow/run
 GATES     = build/flow/tahsel_sequencer_gates.spice build/flow/tahsel_macro_gates.spice
 
-.PHONY: logic flow sequencer-energy
+.PHONY: logic flow sequencer-energy read-gates
 
 all: $(GATES)
 
@@ -27,3 +27,8 @@ flow: deps
 # Outside CI: its figure goes into the datasheet and no row names it.
 sequencer-energy: deps all
 	$(SIGNOFF) sim -j 1 $(CONFIG) sequencer_energy --corner tt --out build/sequencer_energy
+
+# The whole read with the routed sequencer as transistors, about 20 minutes a
+# corner.
+read-gates: deps all
+	$(SIGNOFF) sim -j 1 $(CONFIG) read_gates --corner $(CORNER) --out build/read_gates/$(CORNER)
