@@ -170,7 +170,8 @@ need about 2 pJ at 1.8 V with ideal drivers, so the 1.2 pJ budget cannot be met
 with the present switch sizes. The largest single load is CS0PRE (about 97 fF
 of precharge gates), whose width keeps the data and reference V_S0 together
 (note 2.4), so it was not cut. phase_gen is unchanged, the budget stays unmet,
-and the active power row holds (153.7 uW at tt against 250 uW).
+and the power rows hold at tt (153.7 uW, and 218.7 uW with the routed
+sequencer, against 250 uW).
 
 4. Benches
 ==========
@@ -333,14 +334,22 @@ discharge device (L = 1 um) changed nothing, which rules out the select
 overlap. The cause is not found yet. The margins keep more than 430 mV
 against the 120 mV rows.
 
-The model bench's share runs (section 6) give the cause. As share ends the
-column select turns off, and the charge it leaves moves GBL by +0.70 fC on
-column 0 and -0.51, -0.73 and -2.09 fC on columns 1 to 3 at tt (1 reads,
-extracted group 0), while CS0R sees +0.45 to +0.52 fC on every column. On
-column 3 that is about 35 mV of GBL against 59 fF, close to its 5.2% (30 mV)
-of REF error. The select devices are the same on every column, so the
-difference lies in how the drawn CSEL and CSELB lines of each column couple
-to GBL.
+The model bench's share runs (section 6) and the extraction give the cause.
+As share ends, the select opens and the selected bit line is discharged by
+its own discharge device, so it falls from V_CS to ground. Its extracted
+coupling to GBL is 0.31, 0.83, 1.01 and 2.22 fF on columns 0 to 3, so GBL is
+kicked down by up to 2.5 fC (about 43 mV on column 3) after share, while the
+sense amplifier's REF input (CS0R) is already cut from the dummy side and sees
+no such kick. The share runs give the charge left on GBL as share ends as
++0.70, -0.51, -0.73 and -2.09 fC on columns 0 to 3 at tt (1 reads), which
+follows those couplings (CSELB0 couples 0.44 fF to GBL, against 0.07 fF for
+the others, and lifts column 0). The remaining 2% on column 0 comes from the
+dummy side. Its V_CS is about 1% above the data side's (CS0R carries 24.0 fF
+besides its capacitor in the share against 20.5 fF on CS0D, mostly extracted
+wire), and the split adds about 0.9% (CS0R 52.4 fF against CS1R 52.0 fF, and
++0.32 fC of split charge). Closing the row needs the bit lines routed away
+from GBL, or their discharge held off until the sense, and the CS0R wiring
+matched to CS0D.
 
 6. Model
 ========

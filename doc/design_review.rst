@@ -207,10 +207,14 @@ from runs of the extracted group 0 unless the table says otherwise.
        budget, and the share networks spend 10 to 25 times a full swing of
        the same bit lines.
      - the datasheet's energy comparison, no row
-     - Not addressed here. PRE lost 32 gate loads when the bit-line
-       discharge moved to the select complements (design note 5.8). The
-       full-swing comparison belongs to the datasheet.
-     - listed as ``datasheet`` in ``signoff/pending``
+     - The budget is not met, and the reason is written down (design note
+       3.7). The 13 lines that switch on every read carry the gates of four
+       groups and about 30 fF of wire each, so they alone need about 2 pJ.
+       The energy bench measures 2.60 pJ for phase_gen at tt. The datasheet
+       prints both reads simulated side by side and the model's crossover
+       height (about 128 rows).
+     - ``benches/energy.sp`` (``make energy``), ``make model-energy``,
+       datasheet section 6
    * - 2.6
      - REF sat 3 to 4% above half of V_CS for a column with 15 present
        cells, because the dummy column held 16 absent positions.

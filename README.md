@@ -6,12 +6,9 @@ Tahsel is a 64-word by 4-bit mask ROM hard macro on SKY130 (sky130A,
 sky130_fd_pr devices). It holds a fixed coefficient table and reads through a
 charge-sharing bit line (CSBL). The bit line starts each read at ground and
 shares the charge of two precharged capacitors, Ccol and CS0, instead of being
-precharged to VDD and sensed as it discharges. With only 16 rows the bit line
-is small against those capacitors, so on every 1 read it rises from 0 to about
-0.74 VDD, and most of the read energy goes into recharging Ccol and CS0 rather
-than the bit line. It works from 1.5 V to
-1.95 V and from -40 C to 85 C with a 50 MHz clock, and sleeps behind a PMOS
-header between uses.
+precharged to VDD and sensed as it discharges. It works from 1.5 V to 1.95 V
+and from -40 C to 85 C with a 50 MHz clock, and sleeps behind a PMOS header
+between uses. The datasheet is `doc/datasheet.rst`.
 
 A static NAND decoder drives 16 word lines across a 16 x 16 array of
 diffusion-programmed nfet_01v8 cells (a present cell stores 0). The array is cut
@@ -24,8 +21,10 @@ shares in the same way, and its CS0 then splits with an equal, discharged CS1
 to give REF = V_CS/2. The dummy column holds eight absent and eight off cells,
 the mean load of a data column. A bit line is held at ground whenever its
 column is not selected. A PMOS-input StrongARM latch compares GBL with REF,
-and an output latch holds the bit until the next read. The output latch is cleared while the clamps are on,
-so DOUT stays low from wake until the first read.
+and an output latch holds the bit until the next read. The output latch is
+cleared while the clamps are on, so DOUT stays low from wake until the first
+read. A SystemVerilog sequencer, clocked by CLK OR PD, runs the two-clock wake
+count and the two-clock read.
 
 The macro contains no feedback amplifier and no self-biased block (no bias
 current, no reference loop), so it has no stability or start-up requirement.
@@ -54,54 +53,57 @@ The block diagram below shows one group and the shared periphery.
 ## 2. Results
 
 Table 1 gives the figures of one whole run of `.ci/run` on a clean clone with
-an empty HOME (2026-12-23, commit c351e34, 832 s on 8 cores). Group 0 is the
-drawn layout in every bench, as the netlist that `signoff` extracts from it
-(capacitance only). Groups 1 to 3 and the periphery are schematics, and groups
-1 to 3 carry wire estimates taken from the extracted group 0. `signoff` labels
-these rows "on the schematic", while its notes name every block simulated from
-its SPICE netlist, and group 0 is not among them. The
-real-number model is not built. The corners are tt (1.8 V, 27 C), slow (ss,
-1.5 V, -40 C, high R and C) and fast (ff, 1.95 V, 85 C, low R and C).
+an empty HOME (2026-12-23, commit a44c9db, 1097 s on 8 cores). Group 0 is
+the drawn layout in every transistor bench, as the netlist that `signoff` extracts from it (capacitance
+only). Groups 1 to 3 and the periphery are schematics, and groups 1 to 3 carry
+wire estimates taken from the extracted group 0. `signoff` labels these rows
+"on the schematic", while its notes name every block simulated from its SPICE
+netlist, and group 0 is not among them. The read bench runs the sequencer as
+logic in d_cosim, with the clock-to-output of its routed gates. The corners
+are tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C, high R and C) and fast (ff,
+1.95 V, 85 C, low R and C). The datasheet (`doc/datasheet.rst`) gives the
+energy, the model's records and the crossings as well.
 
-| Figure | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| wrong bits, all 64 words of the mixed pattern | 0 | 0 | 0 | 0 |
-| sense edge to valid DOUT, worst read and bit (ns) | at most 10 | 3.60 | 8.25 | 3.13 |
-| GBL above REF at sense enable, worst 1 read (mV) | at least 120 | 532 | 434 | 573 |
-| REF above GBL at sense enable, worst 0 read (mV) | at least 120 | 581 | 470 | 629 |
-| wake edge to first valid data (clocks) | at most 4 | 4 | 4 | 4 |
-| PD pin released 5 ns before an edge, to valid data (ns) | | 68.6 | 73.2 | 68.0 |
-| PD pin released 1 ns after an edge, to valid data (ns) | | 82.6 | 87.3 | 82.0 |
-| REF against half of V_CS, worst 1 read (%) | at most 2 (project) | 5.2 | 4.8 | 6.1 |
-| supply power, reading continuously (uW) | at most 250 at tt | 153.7 | 101.9 | 206.1 |
-| header current into the gated rail, down (nA) | at most 500 at fast | | | 1.72 |
-| standby supply current, down, sequencer left out (nA) | | | | 2.07 |
-| sense amplifier offset sigma, 100 samples at 0.4 V (mV) | at most 10 | 6.78 | | |
-| misreads of one column, 100 samples, 1.5 V | 0 | | 0 | |
-| sense edge to valid DOUT of one column, worst of 100 samples (ns) | at most 10 (project) | | 9.28 | |
-| misreads of one column, 100 samples, 1.4 V (stretch) | 0 | | 0 | |
-| BL, GBL and CS0 spread at the end of share (mV) | at most 10 | | 1.20 | |
+| Figure | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| wrong bits, all 64 words of the mixed pattern | 0 | 0 | 0 | 0 | read, extracted |
+| sense edge to valid DOUT, worst read and bit (ns) | at most 10 | 3.60 | 8.25 | 3.13 | read, extracted |
+| GBL above REF at sense enable, worst 1 read (mV) | at least 120 | 532 | 434 | 573 | read, extracted |
+| REF above GBL at sense enable, worst 0 read (mV) | at least 120 | 581 | 470 | 629 | read, extracted |
+| wake edge to first valid data (clocks) | at most 4 | 4 | 4 | 4 | read, extracted |
+| PD pin released 5 ns before an edge, to valid data (ns) | | 68.6 | 73.2 | 68.0 | read, extracted |
+| REF against half of V_CS, worst 1 read (%) | at most 2 (project) | 5.2 | 4.8 | 6.1 | read, extracted |
+| supply power reading continuously, sequencer in d_cosim (uW) | at most 250 at tt | 153.7 | 101.9 | 206.1 | read, extracted |
+| supply power with the routed sequencer, 16 reads (uW) | at most 250 at tt (project) | 218.7 | | | read_power, extracted |
+| header current into the gated rail, down (nA) | at most 500 at fast | | | 1.73 | powerdown, extracted |
+| standby supply current, down, routed sequencer included (nA) | | | | 14.6 | powerdown, extracted |
+| sense amplifier offset sigma, 100 samples at 0.4 V (mV) | at most 10 | 6.78 | | | sa_offset, schematic |
+| misreads of one column, 100 samples, 1.5 V | 0 | | 0 | | column, extracted |
+| sense edge to valid DOUT of one column, worst of 100 samples (ns) | at most 10 (project) | | 9.28 | | column, extracted |
+| misreads of one column, 100 samples, 1.4 V (stretch) | 0 | | 0 | | column, extracted |
+| BL, GBL and CS0 spread at the end of share (mV) | at most 10 (project) | | 1.20 | | column, extracted |
+| model against transistors, sense difference, worst of 8 reads (mV) | at most 15 | 7.96 | 3.91 | 7.13 | model against extracted |
+| smallest MIM capacitor of group 0 (fF) | at least 20 (project) | 26.6 | 31.3 | 22.5 | model_spread, extracted |
+| CLK to RD1, RD2 and RA of the routed sequencer (ns) | at most 1.30 (project) | 0.63 | 1.27 | 0.48 | sequencer_timing, kit cells |
+| failures of the sequencer's logic bench (163 reads) | 0 | 0 | | | logic, Icarus |
+| outputs unknown after reset, PD high from time 0 | 0 | 0 | | | logic, Icarus |
+| violations after detailed routing | 0 | 0 | | | flow, sky130hd |
+| worst set-up and hold slack, slow library, 5% derate (ns) | at least 0 | | 0.030, 0.344 | | flow, sky130hd |
+| worst set-up and hold slack, fast library, 5% derate (ns) | at least 0 | | | 1.695, 0.059 | flow, sky130hd |
 
 The REF row misses its 2% on the drawn group alone (groups 1 to 3 lie within
-1.1%), and it stands in `signoff/pending` (design note 5.9). At
-1.4 V every sample still reads correctly, but the slowest takes 16.9 ns from
-the sense edge to DOUT, so the stretch row holds only because SAE is held to
-the next rising edge. The phase gaps, the pulse counts and the crossings of
-the specification's ranges are in `doc/crossings.rst`.
-
-The drawn configuration `signoff/group_slice_g0.toml` ends in SIGNOFF PASS in
-the same run. Group 0 is clean in the kit's KLayout deck and in Magic's full
-rules, matches its schematic in LVS (170 devices, 40 ports), measures 4521 um2
-(39 um by 116 um, the LVS area figure) and reads 0, 1, 1 and 0 through the
-column bench at all three corners. The four groups with the decoder, phase
-generator and header are estimated at about 0.022 mm2. The layout is shown in
-`doc/group_slice_g0_layout.png`.
-
-The power figure counts the macro's transistors. The sequencer runs as logic
-in d_cosim and draws no supply current in simulation, so its share (about
-0.5 pJ a read in the plan's budget) is not in the figure, nor in the standby
-current. A single bench can be rerun with `make read` (tt, or `CORNER=slow`),
-`make column`, `make column-low`, `make sa-offset` and `make powerdown`.
+1.1%), and it stands in `signoff/pending` (design note 5.9). At 1.4 V every
+column sample still reads correctly, but the slowest takes 16.9 ns from the
+sense edge to DOUT, so the stretch row holds only because SAE is held to the
+next rising edge. The locked power row is judged on the read bench, whose
+d_cosim sequencer draws no supply current, so the project row beside it adds
+the routed sequencer as kit-cell transistors (218.7 uW, of which the
+sequencer is about 65 uW). Every planted fault (`fault_circuit`,
+`fault_circuit_model`, `fault_logic` and, in the drawn configuration,
+`fault_layout`) was caught in the same run. The drawn
+configuration `signoff/group_slice_g0.toml` ends in SIGNOFF PASS in the same
+run. Group 0 is clean in the kit's KLayout deck and in Magic's full rules,
+matches its schematic in LVS, and measures 4521 um2 (39 um by 116 um).
 
 ## 3. Pins
 
@@ -127,34 +129,44 @@ sampled at the second edge after the wake edge and its data is out before the
 fourth.
 
 RD and A may change as soon as the rising edge has passed the CLK pin, as they
-do from flops on the same clock. The sequencer's flops see a later edge, through
-CLK OR PD and a clock tree, so the sequencer must meet a hold of 0 ns at the pin.
-The simulated sequencer has no clock tree, and the flow that will time it is
-not built yet, so this hold figure is a requirement that nothing checks yet.
+do from flops on the same clock. The sequencer's flops see a later edge,
+through CLK OR PD and a clock tree, so the flow's constraints hold RD and A to
+a hold of 0 ns and a set-up of 2 ns at the CLK pin, with a propagated clock.
 
 ## 4. Use
 
 The project needs ngspice (with its XSPICE d_cosim and the Icarus bridge
-ivlng), Icarus Verilog, Magic with the sky130A PDK, Netgen, KLayout, Python 3
-with numpy, and `signoff`, the sign-off command installed on the design
-machines. `signoff` judges every figure against the specification's limits,
-and only a run whose last line is `SIGNOFF PASS` is signed off.
+ivlng), Icarus Verilog, Magic with the sky130A PDK, Netgen, KLayout,
+OpenROAD with Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`), Python 3 with
+numpy, and `signoff`, the sign-off command installed on the design machines.
+`signoff` judges every figure against the specification's limits, and only a
+run whose last line is `SIGNOFF PASS` is signed off.
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make read      # builds the netlists, the sequencer and the layout, runs the full read at typical and prints its figures
+make read      # builds the netlists, the sequencer, its flow and the layout, runs the full read at typical and prints its figures
 make test      # installs the Python packages and passes the tests
 ```
 
-Single benches run with `make column`, `make column-low`, `make sa-offset` and
-`make powerdown`, and the whole sign-off with `make signoff`. `make layout`
-draws group 0 into `build/gds/`, `make layout-png` redraws the layout plot,
-and `make crossings` runs each block's shortest bench at the corner crossings
-(`doc/crossings.rst`). CI runs `.ci/run`, which installs what it uses, builds
+`make all` takes the sequencer through the OpenROAD flow once (about 80 s),
+because the power-down, power and energy benches simulate its routed gates.
+Single benches run with `make column`, `make sa-offset`, `make powerdown`,
+`make logic` and `make flow`, and the whole sign-off with `make signoff`.
+`make layout` draws group 0 into `build/gds/` and `make layout-png` redraws
+the layout plot. CI runs `.ci/run`, which installs what it uses, builds
 everything from source, runs `make test` and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`, the list of every
 row and part of the specification not yet met or built.
+
+Records too long for CI are make targets, and their results are in the
+datasheet: `make crossings` (each block's shortest bench at the corner
+crossings, `doc/crossings.rst`), `make model-margin` and `make model-energy`
+(the model's read margin over 10,000 draws and its energy against the array
+height), `make energy` and `make frame-energy` (the CSBL read beside a
+full-swing read, and the energy of one frame), `make sequencer-energy` and
+`make read-gates` (the whole read with the routed sequencer as transistors).
+The datasheet plots are made by the scripts in `doc/` from runs in `build/`.
 
 ## 5. Files
 
@@ -162,12 +174,16 @@ Table 3 lists the project's folders.
 
 | Path | Contents |
 |---|---|
-| `netlist/` | one SPICE subcircuit a block; `array_slice_gN` and `group_slice_gN` are written by `tahsel/array.py` from the contents file; `group_load` stands for groups 1 to 3 in the column bench |
+| `netlist/` | one SPICE subcircuit a block; `array_slice_gN` and `group_slice_gN` are written by `tahsel/array.py` from the contents file; `group_load` stands for groups 1 to 3 in the column bench; `fullswing_*` is the full-swing read of the energy comparison |
 | `layout/group_slice_g0.tcl` | Magic script that draws group 0 from the kit's device generators |
-| `rtl/tahsel_sequencer.sv` | wake and read sequencer, run in ngspice through d_cosim |
-| `benches/` | ngspice decks of the read, column, offset and power-down benches; the `*_stimulus.spice` files are written by `tahsel/stimulus.py` |
-| `tahsel/` | contents reader, netlist and stimulus generators, the read measurement and the crossings table |
-| `tests/` | pytest tests; `tests/cases/mixed_pattern.hex` is the contents file; `tests/faults/` holds the planted faults |
+| `rtl/tahsel_sequencer.sv` | wake and read sequencer, run in ngspice through d_cosim and taken through the flow |
+| `model/` | real-number SystemVerilog model of the read path and its drivers |
+| `logic/` | Icarus testbenches of the sequencer around the model, and its reset test |
+| `flow/` | OpenROAD flow settings, constraints and scripts of the sequencer |
+| `benches/` | ngspice decks; the `*_stimulus.spice` files are written by `tahsel/stimulus.py` |
+| `tahsel/` | contents reader, netlist and stimulus generators, measurements, the model and logic benches, the flow's figures and the gate netlist converter |
+| `tests/` | pytest tests; `tests/cases/` holds the contents file and test inputs; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configurations of the macro (kind models) and of the drawn group 0 (kind analog), the specification's limits and the pending list |
+| `mk/` | make targets of the model, the logic and the energy benches |
 | `crossings/` | configuration of the corner crossings, run outside CI |
-| `doc/` | design review findings, design notes, crossings and the layout plot |
+| `doc/` | datasheet, design review findings, design notes, crossings, and the plots with their scripts |
