@@ -351,6 +351,13 @@ wire), and the split adds about 0.9% (CS0R 52.4 fF against CS1R 52.0 fF, and
 from GBL, or their discharge held off until the sense, and the CS0R wiring
 matched to CS0D.
 
+As a third try, the select rows' tracks were reordered with GBL at the edge
+and a VSS track between it and the bit lines, and the group was extracted
+again (``make layout``, ``signoff extract``). The bit-line couplings to GBL
+fell only to 0.35, 0.87, 0.90 and 1.43 fF, and CSELB0's to 0.11 fF, so most of
+the coupling lies outside the select rows. The change was not kept, and the
+row stays open with its best figure.
+
 6. Model
 ========
 
