@@ -13,10 +13,10 @@ LIBERTY_tt     = $(LIBERTY_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
 LIBERTY_fast   = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # ---------------------------------------------------------------- runs
-# The runs need the generated netlists, the stimulus, the sequencer and the
-# layout, but not the rest of all. A failed run leaves its .part log and
-# stops make.
-ENERGY_BUILT   = $(GENERATED) $(STIMULUS) $(SEQUENCER) $(LAYOUT)
+# The runs need the generated netlists, the stimulus, the sequencer, the
+# layout and the routed sequencer of mk/logic.mk, but not the rest of all. A
+# failed run leaves its .part log and stops make.
+ENERGY_BUILT   = $(GENERATED) $(STIMULUS) $(SEQUENCER) $(LAYOUT) build/flow/tahsel_sequencer_gates.spice
 
 $(ENERGY_DIR)/energy.%.log: $(ENERGY_SOURCES) signoff/common/tahsel_energy.toml | $(ENERGY_BUILT)
 	mkdir -p $(ENERGY_DIR)
