@@ -20,12 +20,12 @@ Cload1 DOUT1 0 20f
 Cload2 DOUT2 0 20f
 Cload3 DOUT3 0 20f
 
-.tran 0.2n 735n
+.tran 0.2n 730n
 
 * ------------------------------------------------------------------ figures
 * READ1 edges fall at 90 ns + k 40 ns after the wake edge at 50 ns, so the 16
-* reads fill 90 ns to 730 ns. The sixteenth sense must have fired by then, or
-* the measure fails and voids the run.
+* reads fill 90 ns to 730 ns, where the run ends. A sixteenth sense that has
+* not fired by then fails its measure, which voids the run.
 .meas tran sae_last WHEN v(xdut.sae)='vdd/2' RISE=16
 .meas tran reads_in_window PARAM='(sae_last < 730n) * 16'
 .meas tran supply_current AVG i(Vsupply) FROM=90n TO=730n
