@@ -26,22 +26,22 @@ Vsupply VDD 0 {vdd}
 
 * ------------------------------------------------------------------ read path
 Xheader HDR_ON CLAMP VDDG CLAMPD VDD 0 power_header
-Xphase CLK RD1 RD1N RD2 RD2N RA0 RA1 PRE PREB CS0RST CS0PRE SHARE SHAREB
-+ CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR
+Xphase CLK RD1 RD1N RD2 RD2N RA0 RA1 PREB CS0RST CS0PRE SHARE SHAREB
++ CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3
 + SPLIT SPLITB SAE WLEN VDDG 0 phase_gen
 Xdecoder RA2 RA3 RA4 RA5 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10
 + WL11 WL12 WL13 WL14 WL15 VDDG 0 row_decoder
 Xg0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
-+ CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD DOUT0 VDD VDDG 0 group_slice_g0
++ PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
++ CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD DOUT0 VDD VDDG 0 group_slice_g0
 
 * ------------------------------------------------------------------ the other groups as load
 * Groups 1 to 3 are left out to keep a mismatch sample short. Their gates and
 * word-line wires stay on the shared lines, so the phase lines and word lines
 * carry the load of the whole macro.
 Xothers WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
-+ CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD VDD VDDG 0 group_load
++ PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
++ CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD VDD VDDG 0 group_load
 Cload0 DOUT0 0 20f
 
 .tran 0.2n 212n

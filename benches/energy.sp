@@ -32,13 +32,13 @@
 * it. Group 0 is therefore its schematic here, not its extracted layout, and
 * every group carries the wire estimates of the schematic-only groups, which
 * were taken from the extracted group 0.
-.subckt csbl_group BL0 BL1 BL2 BL3 PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1
-+ CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD DOUT
+.subckt csbl_group BL0 BL1 BL2 BL3 PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1
++ CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD DOUT
 + VDD_DRIVER VDDG_SELECT VDDG_SHARE VDDG_REFERENCE VDDG_SENSE VDDG_LATCH VSS
 Xselect BL0 BL1 BL2 BL3 GBL CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 CLAMPD
 + VDDG_SELECT VSS column_select
 Xshare GBL CS0D PREB CS0RST CS0PRE SHARE SHAREB CLAMPD VDDG_SHARE VSS share_network
-Xref CS0R CS1R GBLR DBL PRE PREB CS0RST CS0PRE CSELR CSELBR SHARE SHAREB SPLIT SPLITB
+Xref CS0R CS1R GBLR DBL PREB CS0RST CS0PRE SHARE SHAREB SPLIT SPLITB
 + CLAMPD VDDG_REFERENCE VSS reference
 Xsense GBL CS0R SAE OUT OUTB GBLR CS0D CS1R VDDG_SENSE VSS sense_amp
 Xlatch OUT OUTB CLAMPD DOUT VDDG_LATCH VDD_DRIVER VSS output_latch
@@ -99,26 +99,26 @@ Vreference VDDG       vddg_reference 0
 Vsense     VDDG       vddg_sense     0
 Vlatch     VDDG       vddg_latch     0
 
-Xphase CLK RD1 RD1N RD2 RD2N RA0 RA1 PRE PREB CS0RST CS0PRE SHARE SHAREB
-+ CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR
+Xphase CLK RD1 RD1N RD2 RD2N RA0 RA1 PREB CS0RST CS0PRE SHARE SHAREB
++ CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3
 + SPLIT SPLITB SAE WLEN vddg_phase 0 phase_gen
 Xdecoder RA2 RA3 RA4 RA5 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 vddg_decoder 0 row_decoder
 
 Xarray0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL0_0 BL0_1 BL0_2 BL0_3 0 array_slice_g0
-Xg0 BL0_0 BL0_1 BL0_2 BL0_3 PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD
+Xg0 BL0_0 BL0_1 BL0_2 BL0_3 PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD
 + DOUT0 vdd_driver vddg_select vddg_share vddg_reference vddg_sense vddg_latch 0 csbl_group
 Xarray1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL1_0 BL1_1 BL1_2 BL1_3 0 array_slice_g1
-Xg1 BL1_0 BL1_1 BL1_2 BL1_3 PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD
+Xg1 BL1_0 BL1_1 BL1_2 BL1_3 PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD
 + DOUT1 vdd_driver vddg_select vddg_share vddg_reference vddg_sense vddg_latch 0 csbl_group
 Xarray2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL2_0 BL2_1 BL2_2 BL2_3 0 array_slice_g2
-Xg2 BL2_0 BL2_1 BL2_2 BL2_3 PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD
+Xg2 BL2_0 BL2_1 BL2_2 BL2_3 PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD
 + DOUT2 vdd_driver vddg_select vddg_share vddg_reference vddg_sense vddg_latch 0 csbl_group
 Xarray3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL3_0 BL3_1 BL3_2 BL3_3 0 array_slice_g3
-Xg3 BL3_0 BL3_1 BL3_2 BL3_3 PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD
+Xg3 BL3_0 BL3_1 BL3_2 BL3_3 PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD
 + DOUT3 vdd_driver vddg_select vddg_share vddg_reference vddg_sense vddg_latch 0 csbl_group
 
 * word-line wire, 5 fF in each group

@@ -3,8 +3,8 @@
 * -----------------------------------------------------------------------------
 
 .subckt group_load WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13
-+ WL14 WL15 PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0
-+ CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD VDD VDDG VSS
++ WL14 WL15 PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0
++ CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD VDD VDDG VSS
 
 * Every gate that groups 1 to 3 put on a shared line is copied here, three
 * copies of each device of a group. NMOS copies have drain, source and body on
@@ -16,10 +16,10 @@
 * Phase lines
 * -----------------------------------------------------------------------------
 
-* PRE, CS1R discharge, per group
-XMPRE1     VSS  PRE    VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMPRE2     VSS  PRE    VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMPRE3     VSS  PRE    VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* CS0RST, CS1R discharge, per group
+XMDIS1     VSS  CS0RST VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMDIS2     VSS  CS0RST VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMDIS3     VSS  CS0RST VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * bit-line discharge, per group and column
 XMDIS0_1   VSS  CSELB0 VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -34,9 +34,9 @@ XMDIS2_3   VSS  CSELB2 VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.
 XMDIS3_1   VSS  CSELB3 VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMDIS3_2   VSS  CSELB3 VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMDIS3_3   VSS  CSELB3 VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMDISR_1   VSS  CSELBR VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMDISR_2   VSS  CSELBR VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMDISR_3   VSS  CSELBR VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMDISR_1   VSS  SHAREB VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMDISR_2   VSS  SHAREB VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMDISR_3   VSS  SHAREB VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * PREB, Ccol precharge of data and dummy sides
 XMPREB1    VDDG PREB   VDDG VDDG sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -112,13 +112,13 @@ XMSP3_1    VDDG CSELB3 VDDG VDDG sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.
 XMSP3_2    VDDG CSELB3 VDDG VDDG sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMSP3_3    VDDG CSELB3 VDDG VDDG sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* CSELR and CSELBR, the dummy select
-XMSNR_1    VSS  CSELR  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMSNR_2    VSS  CSELR  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMSNR_3    VSS  CSELR  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMSPR_1    VDDG CSELBR VDDG VDDG sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMSPR_2    VDDG CSELBR VDDG VDDG sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMSPR_3    VDDG CSELBR VDDG VDDG sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* SHARE and SHAREB, the dummy select
+XMSNR_1    VSS  SHARE  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMSNR_2    VSS  SHARE  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMSNR_3    VSS  SHARE  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMSPR_1    VDDG SHAREB VDDG VDDG sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMSPR_2    VDDG SHAREB VDDG VDDG sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMSPR_3    VDDG SHAREB VDDG VDDG sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * SPLIT and SPLITB
 XMSPLN1    VSS  SPLIT  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42

@@ -2,9 +2,9 @@
 * phase_gen.spice    Read phase generator with non-overlap delays
 * -----------------------------------------------------------------------------
 
-.subckt phase_gen CLK RD1 RD1N RD2 RD2N RA0 RA1 PRE PREB CS0RST CS0PRE
-+ SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 CSELR
-+ CSELBR SPLIT SPLITB SAE WLEN VDDG VSS
+.subckt phase_gen CLK RD1 RD1N RD2 RD2N RA0 RA1 PREB CS0RST CS0PRE
++ SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3
++ SPLIT SPLITB SAE WLEN VDDG VSS
 
 * -----------------------------------------------------------------------------
 * Inputs
@@ -50,10 +50,6 @@ XMPDP2  pre_b            RD1            VDDG             VDDG sky130_fd_pr__pfet
 XMPDP3  pre_b            rd1n_b         VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMPTN   pre_t            pre_b          VSS              VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMPTP   pre_t            pre_b          VDDG             VDDG sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
-XMPMN   pre_m            pre_t          VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMPMP   pre_m            pre_t          VDDG             VDDG sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
-XMPON   PRE              pre_m          VSS              VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 80 fF, 300 ps edges at slow
-XMPOP   PRE              pre_m          VDDG             VDDG sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
 XMPBN   PREB             pre_t          VSS              VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ 60 fF
 XMPBP   PREB             pre_t          VDDG             VDDG sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58
 
@@ -151,21 +147,6 @@ XMC3TP  csel3_t          csel3_b        VDDG             VDDG sky130_fd_pr__pfet
 XMC3BN  CSELB3           csel3_t        VSS              VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 40 fF
 XMC3BP  CSELB3           csel3_t        VDDG             VDDG sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
-* Dummy column select, the same gates as a data select so
-* that it switches with them.
-XMCRDN1 cselr_b          share_t        cselr_b_n1       VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMCRDN2 cselr_b_n1       VDDG           cselr_b_n2       VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMCRDN3 cselr_b_n2       VDDG           VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMCRDP1 cselr_b          share_t        VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMCRDP2 cselr_b          VDDG           VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMCRDP3 cselr_b          VDDG           VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMCRON  CSELR            cselr_b        VSS              VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 40 fF
-XMCROP  CSELR            cselr_b        VDDG             VDDG sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-XMCRTN  cselr_t          cselr_b        VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMCRTP  cselr_t          cselr_b        VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMCRBN  CSELBR           cselr_t        VSS              VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 40 fF
-XMCRBP  CSELBR           cselr_t        VDDG             VDDG sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-
 * -----------------------------------------------------------------------------
 * Split and sense
 * -----------------------------------------------------------------------------
@@ -242,7 +223,6 @@ XMWOP   WLEN             wlen_b         VDDG             VDDG sky130_fd_pr__pfet
 * -----------------------------------------------------------------------------
 
 * lines across the four groups, about 130 um of metal each
-CwirePRE     PRE     VSS 20f
 CwirePREB    PREB    VSS 20f
 CwireCS0RST  CS0RST  VSS 20f
 CwireCS0PRE  CS0PRE  VSS 20f
@@ -256,8 +236,6 @@ CwireCSELB0  CSELB0  VSS 20f
 CwireCSELB1  CSELB1  VSS 20f
 CwireCSELB2  CSELB2  VSS 20f
 CwireCSELB3  CSELB3  VSS 20f
-CwireCSELR   CSELR   VSS 20f
-CwireCSELBR  CSELBR  VSS 20f
 CwireSPLIT   SPLIT   VSS 20f
 CwireSPLITB  SPLITB  VSS 20f
 CwireSAE     SAE     VSS 20f

@@ -2,8 +2,8 @@
 * reference.spice    Dummy column and split capacitors for the reference
 * -----------------------------------------------------------------------------
 
-.subckt reference CS0R CS1R GBLR DBL PRE PREB CS0RST CS0PRE CSELR CSELBR SHARE SHAREB
-+ SPLIT SPLITB CLAMPD VDDG VSS
+.subckt reference CS0R CS1R GBLR DBL PREB CS0RST CS0PRE SHARE SHAREB SPLIT SPLITB
++ CLAMPD VDDG VSS
 
 * dummy bit line, eight absent and eight off cells
 * A present cell adds about 0.15 fF of gate overlap that an absent one lacks,
@@ -27,17 +27,18 @@ XMO6 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMO7 DBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * select and share, the data side's own cells
-* The three unused selects are held off with their bit-line side on VSS, where
+* The dummy select opens with SHARE, since it has no address to decode. The
+* three unused selects are held off with their bit-line side on VSS, where
 * the unselected data bit lines sit after their discharge.
-Xselect DBL VSS VSS VSS GBLR CSELR VSS VSS VSS CSELBR VDDG VDDG VDDG CLAMPD
+Xselect DBL VSS VSS VSS GBLR SHARE VSS VSS VSS SHAREB VDDG VDDG VDDG CLAMPD
 + VDDG VSS column_select
 Xshare GBLR CS0R PREB CS0RST CS0PRE SHARE SHAREB CLAMPD VDDG VSS share_network
 
 * CS1 and its discharge
-* The discharge device is minimum size because the channel charge it leaves
-* on CS1R when PRE falls pulls REF down.
+* CS1R is discharged during the CS0 reset. The device is minimum size because
+* the channel charge it leaves on CS1R when CS0RST falls pulls REF down.
 XCCS1  CS1R VSS              sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5
-XMDIS  CS1R PRE    VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIS  CS1R CS0RST VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CS1R carries a tied-off copy of every device on CS0R, so that the split
 * halves V_CS. XMDIS and XMDRST together copy the reset device. The PMOS copy

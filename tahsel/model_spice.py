@@ -14,12 +14,12 @@ SOURCE_OHMS     = 200
 CLOCK_TO_OUTPUT = 1e-9
 
 WORD_LINES = [f"WL{row}" for row in range(16)]
-PHASE_PINS = ["PRE", "PREB", "CS0RST", "CS0PRE", "SHARE", "SHAREB", "CSEL0", "CSEL1", "CSEL2", "CSEL3",
-              "CSELB0", "CSELB1", "CSELB2", "CSELB3", "CSELR", "CSELBR", "SPLIT", "SPLITB", "SAE", "CLAMPD"]
+PHASE_PINS = ["PREB", "CS0RST", "CS0PRE", "SHARE", "SHAREB", "CSEL0", "CSEL1", "CSEL2", "CSEL3",
+              "CSELB0", "CSELB1", "CSELB2", "CSELB3", "SPLIT", "SPLITB", "SAE", "CLAMPD"]
 GROUP_PINS = WORD_LINES + PHASE_PINS + ["DOUT", "VDD", "VDDG", "VSS"]
 
 # Pins held high while the group holds its read state between phases
-HIGH_WHEN_IDLE = {"PREB", "SHAREB", "CSELB0", "CSELB1", "CSELB2", "CSELB3", "CSELBR", "SPLITB"}
+HIGH_WHEN_IDLE = {"PREB", "SHAREB", "CSELB0", "CSELB1", "CSELB2", "CSELB3", "SPLITB"}
 
 DATA_NODES = ("gbl", "cs0d")
 REF_NODES = ("gblr", "cs0r", "dbl")
@@ -201,7 +201,7 @@ def charge_windows():
     for column in range(4):
         windows.append((f"d{column}", {"SHARE": 1, "SHAREB": 0, f"CSEL{column}": 1, f"CSELB{column}": 0},
                         DATA_NODES + (f"bl{column}",)))
-    windows.append(("r", {"SHARE": 1, "SHAREB": 0, "CSELR": 1, "CSELBR": 0}, REF_NODES))
+    windows.append(("r", {"SHARE": 1, "SHAREB": 0}, REF_NODES))
     windows.append(("s", {"SPLIT": 1, "SPLITB": 0}, SPLIT_NODES))
     return windows
 
@@ -305,14 +305,14 @@ def environment(header, netlist):
     lines += [
         "Vsupply VDD 0 {vdd}",
         "Xheader HDR_ON CLAMP VDDG CLAMPD VDD 0 power_header",
-        "Xphase CLK RD1 RD1N RD2 RD2N RA0 RA1 PRE PREB CS0RST CS0PRE SHARE SHAREB",
-        "+ CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR",
+        "Xphase CLK RD1 RD1N RD2 RD2N RA0 RA1 PREB CS0RST CS0PRE SHARE SHAREB",
+        "+ CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3",
         "+ SPLIT SPLITB SAE WLEN VDDG 0 phase_gen",
         "Xdecoder RA2 RA3 RA4 RA5 WLEN " + " ".join(WORD_LINES) + " VDDG 0 row_decoder",
-        "Xg0 " + " ".join(WORD_LINES) + " PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3",
-        "+ CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD DOUT0 VDD VDDG 0 group_slice_g0",
-        "Xothers " + " ".join(WORD_LINES) + " PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3",
-        "+ CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD VDD VDDG 0 group_load",
+        "Xg0 " + " ".join(WORD_LINES) + " PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3",
+        "+ CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD DOUT0 VDD VDDG 0 group_slice_g0",
+        "Xothers " + " ".join(WORD_LINES) + " PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3",
+        "+ CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD VDD VDDG 0 group_load",
         "Cload0 DOUT0 0 20f",
         "",
     ]
