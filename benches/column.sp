@@ -1,4 +1,4 @@
-* Tahsel column bench: reads 0, 1, 1, 0 on one column of group 0
+* Tahsel column bench: reads 1, 0, 1, 0 on one column of group 0
 * -----------------------------------------------------------------------------
 * column.sp    One column's read path, four reads
 * -----------------------------------------------------------------------------
@@ -62,20 +62,21 @@ Cload0 DOUT0 0 20f
 .meas tran ref_d FIND v(xg0.cs0r) WHEN v(SAE)='vdd/2' RISE=4
 * Data and reference nodes just before share ends on the first 1 read: the
 * transmission gates must have settled them together.
-.meas tran bl_b FIND v(xg0.bl0) AT=109.5n
-.meas tran gbl_end_b FIND v(xg0.gbl) AT=109.5n
-.meas tran cs0d_b FIND v(xg0.cs0d) AT=109.5n
-.meas tran dbl_b FIND v(xg0.dbl) AT=109.5n
-.meas tran gblr_b FIND v(xg0.gblr) AT=109.5n
-.meas tran cs0r_b FIND v(xg0.cs0r) AT=109.5n
-* Sense delay from the CLK pin to DOUT0, both at half supply, on the two reads
-* that move DOUT0. A DOUT0 that never crosses fails its measure and voids the
-* run.
-.meas tran t_sense_b TRIG v(CLK) VAL='vdd/2' RISE=6 TARG v(DOUT0) VAL='vdd/2' TD=110n RISE=1
+.meas tran bl_a FIND v(xg0.bl0) AT=69.5n
+.meas tran gbl_end_a FIND v(xg0.gbl) AT=69.5n
+.meas tran cs0d_a FIND v(xg0.cs0d) AT=69.5n
+.meas tran dbl_a FIND v(xg0.dbl) AT=69.5n
+.meas tran gblr_a FIND v(xg0.gblr) AT=69.5n
+.meas tran cs0r_a FIND v(xg0.cs0r) AT=69.5n
+* Sense delay from the CLK pin to DOUT0, both at half supply. Every read moves
+* DOUT0, and a DOUT0 that never crosses fails its measure and voids the run.
+.meas tran t_sense_a TRIG v(CLK) VAL='vdd/2' RISE=4 TARG v(DOUT0) VAL='vdd/2' TD=70n RISE=1
+.meas tran t_sense_b TRIG v(CLK) VAL='vdd/2' RISE=6 TARG v(DOUT0) VAL='vdd/2' TD=110n FALL=1
+.meas tran t_sense_c TRIG v(CLK) VAL='vdd/2' RISE=8 TARG v(DOUT0) VAL='vdd/2' TD=150n RISE=1
 .meas tran t_sense_d TRIG v(CLK) VAL='vdd/2' RISE=10 TARG v(DOUT0) VAL='vdd/2' TD=190n FALL=1
-.meas tran misreads PARAM='(dout_a > vdd/2) + (dout_b < vdd/2) + (dout_c < vdd/2) + (dout_d > vdd/2)'
-.meas tran margin_one_mv PARAM='1000 * min(gbl_b - ref_b, gbl_c - ref_c)'
-.meas tran margin_zero_mv PARAM='1000 * min(ref_a - gbl_a, ref_d - gbl_d)'
-.meas tran t_sense_ns PARAM='1e9 * max(t_sense_b, t_sense_d)'
-.meas tran share_spread_mv PARAM='1000 * max(max(abs(bl_b - gbl_end_b), abs(gbl_end_b - cs0d_b)), max(abs(dbl_b - gblr_b), abs(gblr_b - cs0r_b)))'
+.meas tran misreads PARAM='(dout_a < vdd/2) + (dout_b > vdd/2) + (dout_c < vdd/2) + (dout_d > vdd/2)'
+.meas tran margin_one_mv PARAM='1000 * min(gbl_a - ref_a, gbl_c - ref_c)'
+.meas tran margin_zero_mv PARAM='1000 * min(ref_b - gbl_b, ref_d - gbl_d)'
+.meas tran t_sense_ns PARAM='1e9 * max(max(t_sense_a, t_sense_b), max(t_sense_c, t_sense_d))'
+.meas tran share_spread_mv PARAM='1000 * max(max(abs(bl_a - gbl_end_a), abs(gbl_end_a - cs0d_a)), max(abs(dbl_a - gblr_a), abs(gblr_a - cs0r_a)))'
 .end

@@ -25,7 +25,7 @@ Cload3 DOUT3 0 20f
 .control
 set num_threads=1
 save v(clk) v(pd) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) i(vsupply)
-save v(xdut.pre) v(xdut.share) v(xdut.split) v(xdut.sae)
+save v(xdut.preb) v(xdut.share) v(xdut.split) v(xdut.sae)
 save v(xdut.xg0.gbl) v(xdut.xg1.gbl) v(xdut.xg2.gbl) v(xdut.xg3.gbl)
 save v(xdut.xg0.cs0r) v(xdut.xg1.cs0r) v(xdut.xg2.cs0r) v(xdut.xg3.cs0r)
 run

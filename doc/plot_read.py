@@ -16,7 +16,7 @@ from tahsel.waves import vector  # noqa: E402
 
 PANELS = [
     ("pins", [("v(clk)", "CLK"), ("v(pd)", "PD")]),
-    ("phases", [("v(xdut.pre)", "PRE"), ("v(xdut.share)", "SHARE"),
+    ("phases", [("v(xdut.preb)", "PREB"), ("v(xdut.share)", "SHARE"),
                 ("v(xdut.split)", "SPLIT"), ("v(xdut.sae)", "SAE")]),
     ("group 0", [("v(xdut.xg0.gbl)", "GBL"), ("v(xdut.xg0.cs0r)", "CS0R (REF)")]),
     ("outputs", [("v(dout0)", "DOUT0"), ("v(dout1)", "DOUT1"),

@@ -119,7 +119,7 @@ def wake_checks(waves, words, wakes, edges):
 
 def phase_checks(waves, reads, edges):
     """Smallest phase gaps, and the phase pulses counted over the run."""
-    pre_fall = waves.edges("xdut.pre", "fall")
+    pre_fall = waves.edges("xdut.preb", "rise")
     share_rise, share_fall = waves.edges("xdut.share", "rise"), waves.edges("xdut.share", "fall")
     split_rise = waves.edges("xdut.split", "rise")
     sae_rise = waves.edges("xdut.sae", "rise")
@@ -138,7 +138,7 @@ def phase_checks(waves, reads, edges):
         gaps["gap_share_split_ns"].append(split_on - share_off)
         gaps["gap_split_sae_ns"].append(sae_on - split_on)
     figures = {name: min(values) * 1e9 for name, values in gaps.items()}
-    figures["pre_pulses"] = waves.edges("xdut.pre", "rise").size
+    figures["pre_pulses"] = waves.edges("xdut.preb", "fall").size
     figures["sae_pulses"] = sae_rise.size
     figures["reads"] = len(reads)
     return figures

@@ -153,7 +153,7 @@ def sources():
 
 # Column bench: sources stand in for the sequencer's flops.
 CLOCK_TO_OUTPUT = 1e-9
-COLUMN_WORDS = (0, 12, 12, 0)
+COLUMN_WORDS = (12, 0, 12, 0)
 COLUMN_FIRST_READ_EDGE = 2
 CLAMP_RELEASE_EDGE = 1
 COLUMN_SAMPLE_LEAD = 100e-12    # DOUT sampled this long before the next rising edge

@@ -10,7 +10,7 @@ VDD = 1.8
 STEP = 50e-12
 RAMP = 100e-12
 NAMES = ["time", "v(clk)", "v(pd)", "v(vdd)", "v(dout0)", "v(dout1)", "v(dout2)", "v(dout3)",
-         "v(xdut.pre)", "v(xdut.share)", "v(xdut.split)", "v(xdut.sae)"]
+         "v(xdut.preb)", "v(xdut.share)", "v(xdut.split)", "v(xdut.sae)"]
 NAMES += [f"v(xdut.xg{group}.gbl)" for group in range(4)] + [f"v(xdut.xg{group}.cs0r)" for group in range(4)]
 NAMES += ["vsupply#branch"]
 
@@ -87,7 +87,8 @@ def waveforms(words, delay=2e-9, delays=None, flipped=(), margins=None, referenc
     for group, start, stop in high:
         douts[group][(time >= start) & (time < stop)] = VDD
     columns += douts
-    columns += [wave.on(time) for wave in (pre, share, split, sae)]
+    columns.append(VDD - pre.on(time))
+    columns += [wave.on(time) for wave in (share, split, sae)]
     columns += [wave.on(time) for wave in gbl] + [wave.on(time) for wave in reference]
     columns.append(np.full_like(time, current))
     return np.column_stack(columns)

@@ -115,28 +115,33 @@ def run_sense_measures(tmp_path, dout_points):
     return figures
 
 
-def dout_wave(rise_delay, fall_delay):
-    """DOUT0 rising after read b's sense edge and falling after read d's."""
-    rise = stimulus.edge(stimulus.column_sense_edges()[1]) * 1e9 + rise_delay
-    fall = stimulus.edge(stimulus.column_sense_edges()[3]) * 1e9 + fall_delay
-    return f"0 0 {rise - 0.1}n 0 {rise + 0.1}n {{vdd}} {fall - 0.1}n {{vdd}} {fall + 0.1}n 0"
+def dout_wave(delays):
+    """DOUT0 rising after reads a and c and falling after reads b and d, each the given delay after its sense edge."""
+    points = ["0 0"]
+    level = 0
+    for sense, delay in zip(stimulus.column_sense_edges(), delays):
+        cross = stimulus.edge(sense) * 1e9 + delay
+        points.append(f"{cross - 0.1}n {'{vdd}' if level else 0}")
+        level = 1 - level
+        points.append(f"{cross + 0.1}n {'{vdd}' if level else 0}")
+    return " ".join(points)
 
 
 def test_sense_delay_known_answer(tmp_path):
-    figures = run_sense_measures(tmp_path, dout_wave(3, 5))
-    assert float(figures["t_sense_b"]) == pytest.approx(3e-9, abs=0.05e-9)
-    assert float(figures["t_sense_d"]) == pytest.approx(5e-9, abs=0.05e-9)
+    figures = run_sense_measures(tmp_path, dout_wave((3, 5, 4, 2)))
+    for read, expected in zip(READS, (3, 5, 4, 2)):
+        assert float(figures[f"t_sense_{read}"]) == pytest.approx(expected * 1e-9, abs=0.05e-9)
     assert float(figures["t_sense_ns"]) == pytest.approx(5, abs=0.05)
 
 
-@pytest.mark.parametrize("rise_delay, fall_delay", [(8, 2), (2, 8)])
-def test_sense_delay_takes_the_worst_read(tmp_path, rise_delay, fall_delay):
-    figures = run_sense_measures(tmp_path, dout_wave(rise_delay, fall_delay))
+@pytest.mark.parametrize("delays", [(8, 2, 2, 2), (2, 8, 2, 2), (2, 2, 8, 2), (2, 2, 2, 8)])
+def test_sense_delay_takes_the_worst_read(tmp_path, delays):
+    figures = run_sense_measures(tmp_path, dout_wave(delays))
     assert float(figures["t_sense_ns"]) == pytest.approx(8, abs=0.05)
 
 
 def test_dout_that_never_falls_voids_the_figure(tmp_path):
-    rise = stimulus.edge(stimulus.column_sense_edges()[1]) * 1e9 + 3
+    rise = stimulus.edge(stimulus.column_sense_edges()[0]) * 1e9 + 3
     figures = run_sense_measures(tmp_path, f"0 0 {rise - 0.1}n 0 {rise + 0.1}n {{vdd}}")
     assert figures.get("t_sense_ns") == "failed"
 

@@ -42,9 +42,9 @@ def test_committed_sources_match_the_generator():
     assert Path("benches/column_stimulus.spice").read_text() == stimulus.column_sources()
 
 
-def test_column_reads_zero_one_one_zero_in_group_zero():
+def test_column_reads_one_zero_one_zero_in_group_zero():
     words = read_contents("tests/cases/mixed_pattern.hex")
-    assert [words[word] & 1 for word in stimulus.COLUMN_WORDS] == [0, 1, 1, 0]
+    assert [words[word] & 1 for word in stimulus.COLUMN_WORDS] == [1, 0, 1, 0]
     assert len({word & 3 for word in stimulus.COLUMN_WORDS}) == 1
 
 
