@@ -68,12 +68,22 @@ Cload0 DOUT0 0 20f
 .meas tran dbl_a FIND v(xg0.dbl) AT=69.5n
 .meas tran gblr_a FIND v(xg0.gblr) AT=69.5n
 .meas tran cs0r_a FIND v(xg0.cs0r) AT=69.5n
-* Sense delay from the CLK pin to DOUT0, both at half supply. Every read moves
-* DOUT0, and a DOUT0 that never crosses fails its measure and voids the run.
-.meas tran t_sense_a TRIG v(CLK) VAL='vdd/2' RISE=4 TARG v(DOUT0) VAL='vdd/2' TD=70n RISE=1
-.meas tran t_sense_b TRIG v(CLK) VAL='vdd/2' RISE=6 TARG v(DOUT0) VAL='vdd/2' TD=110n FALL=1
-.meas tran t_sense_c TRIG v(CLK) VAL='vdd/2' RISE=8 TARG v(DOUT0) VAL='vdd/2' TD=150n RISE=1
-.meas tran t_sense_d TRIG v(CLK) VAL='vdd/2' RISE=10 TARG v(DOUT0) VAL='vdd/2' TD=190n FALL=1
+* Sense delay from the CLK pin to valid DOUT0: the time DOUT0 spends on the
+* wrong side of half supply from the sense edge to the sample, less the CLK
+* pin's own lag behind the edge. A DOUT0 that never turns counts the whole
+* clock, so a misread gives a failing delay instead of a lost figure.
+.meas tran clk_a WHEN v(CLK)='vdd/2' RISE=4
+.meas tran clk_b WHEN v(CLK)='vdd/2' RISE=6
+.meas tran clk_c WHEN v(CLK)='vdd/2' RISE=8
+.meas tran clk_d WHEN v(CLK)='vdd/2' RISE=10
+.meas tran wrong_a INTEG par('v(DOUT0) < vdd/2') FROM=70n TO=89.9n
+.meas tran wrong_b INTEG par('v(DOUT0) > vdd/2') FROM=110n TO=129.9n
+.meas tran wrong_c INTEG par('v(DOUT0) < vdd/2') FROM=150n TO=169.9n
+.meas tran wrong_d INTEG par('v(DOUT0) > vdd/2') FROM=190n TO=209.9n
+.meas tran t_sense_a PARAM='wrong_a - (clk_a - 70n)'
+.meas tran t_sense_b PARAM='wrong_b - (clk_b - 110n)'
+.meas tran t_sense_c PARAM='wrong_c - (clk_c - 150n)'
+.meas tran t_sense_d PARAM='wrong_d - (clk_d - 190n)'
 .meas tran misreads PARAM='(dout_a < vdd/2) + (dout_b > vdd/2) + (dout_c < vdd/2) + (dout_d > vdd/2)'
 .meas tran margin_one_mv PARAM='1000 * min(gbl_a - ref_a, gbl_c - ref_c)'
 .meas tran margin_zero_mv PARAM='1000 * min(ref_b - gbl_b, ref_d - gbl_d)'

@@ -71,21 +71,19 @@ def test_share_probes_sit_before_the_first_one_read_senses():
         assert nanoseconds(setting(found[name], "at")) == pytest.approx(expected, abs=1e-6)
 
 
-def test_sense_delay_covers_every_read_that_moves_dout():
+def test_sense_delay_covers_every_read_from_its_edge_to_its_sample():
     found = measures(DECK.read_text())
     values = column_values()
-    moving = [index for index in range(len(values)) if values[index] != ([0] + values)[index]]
-    assert moving
-    for index in moving:
-        line = found[f"t_sense_{READS[index]}"]
-        sense = stimulus.column_sense_edges()[index]
-        trigger, target = line.split(" targ ")
-        assert "v(clk)" in trigger and "v(dout0)" in target
-        assert int(setting(trigger, "rise")) == sense + 1
-        assert nanoseconds(setting(target, "td")) == pytest.approx(stimulus.edge(sense) * 1e9, abs=1e-6)
-        assert setting(target, "rise" if values[index] else "fall") == "1"
-    worst = found["t_sense_ns"]
-    assert all(f"t_sense_{READS[index]}" in worst for index in moving)
+    assert len(set(values)) == 2
+    for index, (read, sense) in enumerate(zip(READS, stimulus.column_sense_edges())):
+        assert "v(clk)" in found[f"clk_{read}"]
+        assert int(setting(found[f"clk_{read}"], "rise")) == sense + 1
+        wrong = found[f"wrong_{read}"]
+        assert ("v(dout0) < vdd/2" if values[index] else "v(dout0) > vdd/2") in wrong
+        assert nanoseconds(setting(wrong, "from")) == pytest.approx(stimulus.edge(sense) * 1e9, abs=1e-6)
+        expected = (stimulus.edge(sense + 1) - stimulus.COLUMN_SAMPLE_LEAD) * 1e9
+        assert nanoseconds(setting(wrong, "to")) == pytest.approx(expected, abs=1e-6)
+        assert f"t_sense_{read}" in found["t_sense_ns"]
 
 
 # -----------------------------------------------------------------------------
@@ -94,7 +92,7 @@ def test_sense_delay_covers_every_read_that_moves_dout():
 
 def run_sense_measures(tmp_path, dout_points):
     """t_sense figures of the deck's own measures on a clock and a DOUT0 PWL."""
-    lines = [line for name, line in measures(DECK.read_text()).items() if name.startswith("t_sense")]
+    lines = [line for name, line in measures(DECK.read_text()).items() if name.startswith(("clk_", "wrong_", "t_sense"))]
     period = stimulus.PERIOD * 1e9
     deck = [
         "synthetic sense delay",
@@ -140,15 +138,24 @@ def test_sense_delay_takes_the_worst_read(tmp_path, delays):
     assert float(figures["t_sense_ns"]) == pytest.approx(8, abs=0.05)
 
 
-def test_dout_that_never_falls_voids_the_figure(tmp_path):
+def test_dout_that_never_falls_counts_the_whole_clock(tmp_path):
     rise = stimulus.edge(stimulus.column_sense_edges()[0]) * 1e9 + 3
     figures = run_sense_measures(tmp_path, f"0 0 {rise - 0.1}n 0 {rise + 0.1}n {{vdd}}")
-    assert figures.get("t_sense_ns") == "failed"
+    assert float(figures["t_sense_a"]) == pytest.approx(3e-9, abs=0.05e-9)
+    assert float(figures["t_sense_ns"]) == pytest.approx(19.9, abs=0.05)
 
 
-def test_dout_that_never_rises_voids_the_figure(tmp_path):
+def test_dout_that_never_rises_counts_the_whole_clock(tmp_path):
     figures = run_sense_measures(tmp_path, "0 0 1n 0")
-    assert figures.get("t_sense_ns") == "failed"
+    assert float(figures["t_sense_b"]) == pytest.approx(0, abs=0.05e-9)
+    assert float(figures["t_sense_ns"]) == pytest.approx(19.9, abs=0.05)
+
+
+def test_dout_that_turns_back_counts_its_wrong_time(tmp_path):
+    sense = stimulus.edge(stimulus.column_sense_edges()[0]) * 1e9
+    points = f"0 0 {sense + 1.9}n 0 {sense + 2.1}n {{vdd}} {sense + 5.9}n {{vdd}} {sense + 6.1}n 0 {sense + 7.9}n 0 {sense + 8.1}n {{vdd}}"
+    figures = run_sense_measures(tmp_path, points)
+    assert float(figures["t_sense_a"]) == pytest.approx(4e-9, abs=0.05e-9)
 
 
 def test_missing_dout_gives_no_figure(tmp_path):
