@@ -10,8 +10,9 @@ JOBS     ?= 8
 CONTENTS  = tests/cases/mixed_pattern.hex
 
 GROUPS    = 0 1 2 3
-GENERATED = $(foreach g,$(GROUPS),netlist/array_slice_g$(g).spice netlist/group_slice_g$(g).spice)
+GENERATED = $(foreach g,$(GROUPS),netlist/array_slice_g$(g).spice netlist/group_slice_g$(g).spice netlist/word_load_g$(g).spice)
 STIMULUS  = benches/read_stimulus.spice benches/column_stimulus.spice
+DECKS     = $(foreach g,1 2 3,benches/column_g$(g).sp benches/column_stimulus_g$(g).spice)
 SEQUENCER = build/rtl/tahsel_sequencer.vvp
 LAYOUT    = build/gds/group_slice_g0.gds
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -19,7 +20,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 .PHONY: all deps read test column sa-offset powerdown signoff clean layout layout-png
 
-all: $(GENERATED) $(STIMULUS) $(SEQUENCER) layout
+all: $(GENERATED) $(STIMULUS) $(DECKS) $(SEQUENCER) layout
 
 # ---------------------------------------------------------------- set-up
 deps: build/.deps
@@ -34,6 +35,9 @@ $(GENERATED) &: $(CONTENTS) tahsel/array.py tahsel/contents.py
 
 benches/%_stimulus.spice: tahsel/stimulus.py
 	$(PYTHON) -m tahsel.stimulus $* $@
+
+$(DECKS) &: benches/column.sp $(CONTENTS) tahsel/column_decks.py tahsel/stimulus.py
+	$(PYTHON) -m tahsel.column_decks $(CONTENTS) benches
 
 $(SEQUENCER): rtl/tahsel_sequencer.sv
 	mkdir -p $(dir $@)

@@ -17,6 +17,7 @@
 .include ../netlist/array_slice_g0.spice
 .include ../netlist/group_slice_g0.spice
 .include ../netlist/group_load.spice
+.include ../netlist/word_load_g0.spice
 .include column_stimulus.spice
 
 * clock duty cycle, 0.45 and 0.55 in the crossings
@@ -36,12 +37,13 @@ Xg0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD DOUT0 VDD VDDG 0 group_slice_g0
 
 * ------------------------------------------------------------------ the other groups as load
-* Groups 1 to 3 are left out to keep a mismatch sample short. Their gates and
-* word-line wires stay on the shared lines, so the phase lines and word lines
-* carry the load of the whole macro.
-Xothers WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
+* The other three groups are left out to keep a mismatch sample short. Their
+* gates and word-line wires stay on the shared lines, so the phase lines and
+* word lines carry the load of the whole macro.
+Xothers PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
 + CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD VDD VDDG 0 group_load
+Xwords WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ 0 word_load_g0
 Cload0 DOUT0 0 20f
 
 .tran 0.2n 212n

@@ -3,8 +3,10 @@
 # -----------------------------------------------------------------------------
 """python3 -m tahsel.array CONTENTS OUTDIR
 
-Writes array_slice_g0..3.spice (the programmed cells of one group) and
-group_slice_g0..3.spice (a slice with its read path) into OUTDIR.
+Writes array_slice_g0..3.spice (the programmed cells of one group),
+group_slice_g0..3.spice (a slice with its read path) and word_load_g0..3.spice
+(the word-line load of the three other groups, for a bench that holds one
+group) into OUTDIR.
 """
 
 import sys
@@ -81,6 +83,26 @@ def group_slice(group, source):
     return "\n".join(lines) + "\n"
 
 
+def word_load(words, group, source):
+    """Gate copies of the present cells of every other group, row by row."""
+    name = f"word_load_g{group}"
+    others = [other for other in range(GROUPS) if other != group]
+    lines = banner(f"{name}.spice", f"Word-line load of the groups beside group {group}", source)
+    lines += [f".subckt {name} {WORD_LINES} VSS", ""]
+    wire = float(dict(WIRE_LOADS)["WL0"][:-1]) * len(others)
+    for row in range(ROWS):
+        lines.append(f"* WL{row}")
+        copies = [(other, column) for other in others for column in range(4) if not cell(words, other, row, column)]
+        for other, column in copies:
+            lines.append(f"XMW{row}_{other}_{column} VSS WL{row} VSS VSS sky130_fd_pr__nfet_01v8 "
+                         f"w={CELL_W} l={CELL_L} ad={DRAIN_AREA} as={DRAIN_AREA} "
+                         f"pd={DRAIN_PERIMETER} ps={DRAIN_PERIMETER}")
+        lines.append(f"CwireWL{row} WL{row} VSS {wire:g}f")
+        lines.append("")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
 def write(contents, folder):
     words = read_contents(contents)
     folder = Path(folder)
@@ -89,6 +111,7 @@ def write(contents, folder):
     for group in range(GROUPS):
         (folder / f"array_slice_g{group}.spice").write_text(array_slice(words, group, source))
         (folder / f"group_slice_g{group}.spice").write_text(group_slice(group, source))
+        (folder / f"word_load_g{group}.spice").write_text(word_load(words, group, source))
 
 
 def main(argv):

@@ -311,8 +311,9 @@ def environment(header, netlist):
         "Xdecoder RA2 RA3 RA4 RA5 WLEN " + " ".join(WORD_LINES) + " VDDG 0 row_decoder",
         "Xg0 " + " ".join(WORD_LINES) + " PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3",
         "+ CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD DOUT0 VDD VDDG 0 group_slice_g0",
-        "Xothers " + " ".join(WORD_LINES) + " PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3",
+        "Xothers PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3",
         "+ CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD VDD VDDG 0 group_load",
+        "Xwords " + " ".join(WORD_LINES) + " 0 word_load_g0",
         "Cload0 DOUT0 0 20f",
         "",
     ]

@@ -165,18 +165,18 @@ def column_sense_edges():
     return [COLUMN_FIRST_READ_EDGE + 2 * index + 1 for index in range(len(COLUMN_WORDS))]
 
 
-def column_sources():
+def column_sources(words=COLUMN_WORDS, name="column_stimulus.spice"):
     """Flop outputs of four reads, READ1 at edges 2, 4, 6 and 8."""
     delay = CLOCK_TO_OUTPUT
     half = PERIOD / 2
-    read1 = [edge(COLUMN_FIRST_READ_EDGE + 2 * index) for index in range(len(COLUMN_WORDS))]
+    read1 = [edge(COLUMN_FIRST_READ_EDGE + 2 * index) for index in range(len(words))]
     pulses = {
         "RD1": [(start + delay, start + PERIOD + delay) for start in read1],
         "RD1N": [(start + half + delay, start + PERIOD + half + delay) for start in read1],
         "RD2": [(start + PERIOD + delay, start + 2 * PERIOD + delay) for start in read1],
         "RD2N": [(start + PERIOD + half + delay, start + 2 * PERIOD + half + delay) for start in read1],
     }
-    lines = _opening("column_stimulus.spice", "Sources of the column bench") + [
+    lines = _opening(name, "Sources of the column bench") + [
         f"Vhdr hdr_source 0 PWL({_pwl([edge(0) + delay], 0)})",
         f"Rhdr hdr_source HDR_ON {SOURCE_OHMS}",
         f"Vclamp clamp_source 0 PWL({_pwl([edge(CLAMP_RELEASE_EDGE) + delay], 1)})",
@@ -191,7 +191,7 @@ def column_sources():
         lines.append(f"V{name.lower()} {name.lower()}_source 0 PWL({_pwl(changes, 0, shift)})")
         lines.append(f"R{name.lower()} {name.lower()}_source {name} {SOURCE_OHMS}")
     for bit in range(ADDRESS_BITS):
-        steps = [(start + delay, (word >> bit) & 1) for start, word in zip(read1, COLUMN_WORDS)]
+        steps = [(start + delay, (word >> bit) & 1) for start, word in zip(read1, words)]
         lines.append(f"Vra{bit} ra{bit}_source 0 PWL({_pwl(_level_changes(steps), 0)})")
         lines.append(f"Rra{bit} ra{bit}_source RA{bit} {SOURCE_OHMS}")
     return "\n".join(lines) + "\n"

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from tahsel import array
-from tahsel.contents import ContentsError, read_contents
+from tahsel.contents import ContentsError, cell, read_contents
 
 PATTERN = "tests/cases/mixed_pattern.hex"
 
@@ -53,13 +53,22 @@ def test_bad_contents_stop_generation(tmp_path):
     assert not (tmp_path / "out" / "array_slice_g0.spice").exists()
 
 
-def test_group_load_word_line_wire_is_three_groups():
-    # group_load.spice stands for groups 1 to 3, whose word-line wire is
-    # written by hand there and generated here.
-    per_group = dict(array.WIRE_LOADS)["WL0"]
-    assert per_group.endswith("f")
-    expected = 3 * float(per_group[:-1])
-    text = Path("netlist/group_load.spice").read_text()
+def test_word_load_copies_the_present_cells_of_the_other_groups():
+    words = read_contents(PATTERN)
+    for group in (0, 2):
+        text = array.word_load(words, group, "x")
+        for row in (0, 5, 15):
+            gates = re.findall(rf"^XMW{row}_(\d)_(\d) VSS WL{row} VSS VSS sky130_fd_pr__nfet_01v8 ", text, re.M)
+            expected = [(str(other), str(column)) for other in range(4) if other != group
+                        for column in range(4) if not cell(words, other, row, column)]
+            assert gates == expected
+            assert all(f" {key}=" in line for line in text.splitlines() if line.startswith("XMW")
+                       for key in ("ad", "as", "pd", "ps"))
+
+
+def test_word_load_wire_is_three_groups():
+    per_group = float(dict(array.WIRE_LOADS)["WL0"][:-1])
+    text = array.word_load(read_contents(PATTERN), 1, "x")
     values = re.findall(r"^CwireWL\d+\s+WL\d+\s+VSS\s+(\S+)f$", text, re.MULTILINE)
     assert len(values) == array.ROWS
-    assert all(float(value) == expected for value in values)
+    assert all(float(value) == 3 * per_group for value in values)
