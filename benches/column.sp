@@ -78,4 +78,10 @@ Cload0 DOUT0 0 20f
 .meas tran margin_zero_mv PARAM='1000 * min(ref_a - gbl_a, ref_d - gbl_d)'
 .meas tran t_sense_ns PARAM='1e9 * max(t_sense_b, t_sense_d)'
 .meas tran share_spread_mv PARAM='1000 * max(max(abs(bl_b - gbl_end_b), abs(gbl_end_b - cs0d_b)), max(abs(dbl_b - gblr_b), abs(gblr_b - cs0r_b)))'
+* Sense amplifier and output latch steps on the first 1 read, each from and
+* to half supply.
+.meas tran t_sae_out TRIG v(SAE) VAL='vdd/2' RISE=2 TARG v(xg0.out) VAL='vdd/2' TD=110n RISE=1
+.meas tran t_out_dout TRIG v(xg0.out) VAL='vdd/2' TD=110n RISE=1 TARG v(DOUT0) VAL='vdd/2' TD=110n RISE=1
+.meas tran t_sae_out_ns PARAM='1e9 * t_sae_out'
+.meas tran t_out_dout_ns PARAM='1e9 * t_out_dout'
 .end
