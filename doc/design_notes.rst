@@ -60,6 +60,114 @@ error budget (Table 4) has no line for it. The margin rows measure the
 difference at SAE, before the kick, and leave about 500 mV of room, so the
 design keeps it as a systematic offset for now.
 
+1.8 Slow 1 read at slow
+-----------------------
+At ss, 1.5 V, -40 C the 1 read took 1.33 ns from SAE to OUT and 1.39 ns from
+OUT to DOUT, each measured between half-supply crossings on the column bench
+with group 0 as its schematic and 4 fF on OUT and OUTB (2.37 and 2.33 ns with
+the drawn group's 14.5 fF). The pair leaks TAIL down to about 0.9 V during
+share. The 3 um tail needed about 0.2 ns to bring it back, and until then the
+reference device, with REF at 0.47 V, hardly conducted. After that the
+reference device alone charged XN and OUT near its threshold.
+
+The tail is now 8 um and the enable NMOS 2 um, and each input device has two
+fingers on one drain. The shorter integration raised the offset sigma, which a
+6 um cross-coupled PMOS pair (4 um before) brings back below 6.78 mV. The
+table below gives the steps, with SAE to OUT from the column bench at slow and
+the offset sigma of 100 samples at tt and 0.4 V. The output latch of note 1.10
+is in every row. The input devices keep their gate area, so the five shared
+nodes keep their load (two fingers hold 0.7% more gate charge over the share
+swing than one).
+
+=====================================================  ================  ============
+Sense amplifier                                        SAE to OUT (ns)   Offset (mV)
+=====================================================  ================  ============
+3 um tail, one finger a device, 4 um cross PMOS        1.33              6.78
+12 um tail, 2 um enable NMOS, drain area halved        0.97              6.90
+as above, two fingers a device                         0.85              6.95
+as above, 6 um cross PMOS                              0.91              6.78
+8 um tail, replicas with two fingers (as built)        0.93              6.74
+=====================================================  ================  ============
+
+A 1 um cross-coupled NMOS pair (2 um before) saved about 0.05 ns but raised the
+offset to 7.16 mV. A 12 um tail instead of 8 um saves 0.02 ns but adds about
+0.2 pJ a read at tt over four groups by its gate charge alone, because SAEB
+swings the tail gate on every read. At 1.4 V, slow, SAE to OUT is 1.74 ns (2.48 ns before) and the
+nominal sense delay 7.38 ns (9.32 ns before). Over 100 mismatch samples of the
+column bench no read fails, SAE to OUT spans 0.88 to 1.02 ns and the sense
+delay reaches 5.17 ns at slow, and 7.86 ns at 1.4 V.
+
+The speed is paid for in energy. The energy bench at tt (group 0 as its
+schematic) gives the sense amplifiers, latches and DOUT 1.37 pJ a read against
+1.12 pJ before, most of it in the tail gate, and phase generation 2.25 pJ
+against 2.24 pJ through the wider enable NMOS on SAE. The share networks and
+references take 1.621 pJ against 1.618 pJ. The 0.15% rise is most likely the
+larger gate charge of the two-finger input devices and replicas, 0.7% on each
+of the five gates.
+
+1.9 Input pair in a well tied to TAIL
+-------------------------------------
+An n-well tied to TAIL removes the pair's body effect, but TAIL stays within
+25 mV of VDDG while the pair decides, so little is gained there. During share
+the well sits with TAIL near 0.85 V, and when SAE fires it follows TAIL up and
+couples through the gate into both inputs. GBL and CS0R rose by about 60 mV,
+against 7 and 23 mV with the well on VDDG, and the higher REF slowed the
+reference device. With an estimated 25 um2 well junction on TAIL, SAE to OUT rose
+from 0.95 to 1.14 ns, and to 1.37 ns with the replicas in the same well, since
+the CS1R replica then kicks REF too.
+
+The replicas must share the pair's body to match its gate charge. The table
+below gives the gate charge of one 5 um input device and of one replica over
+the two share swings at slow, with the real device's source at its share
+level of TAIL (0.91 V with the well on VDDG, 0.84 V in the well).
+
+=========================================  ===============  ===============
+Device                                     0.47 to 0.95 V   0.95 to 1.5 V
+=========================================  ===============  ===============
+input device, body VDDG                    1.35 fC          1.72 fC
+replica, body VDDG                         -1.0%            -0.4%
+input device, body TAIL                    1.57 fC          2.17 fC
+replica, body VDDG, against it             -15.2%           -21.3%
+replica, body TAIL, against it             -0.9%            -0.2%
+=========================================  ===============  ===============
+
+The pair and the replicas therefore stay on VDDG. With two fingers on both
+sides the replicas match within 1.2% at slow and 5.3% at tt over the same
+swings.
+
+1.10 Output latch and DOUT driver slow
+--------------------------------------
+The NOR latch had 0.84 um series PMOS against 0.42 um set and clear NMOS, and
+the DOUT driver had two high-threshold PMOS in series. The set and clear NMOS
+are now 1 um against 0.42 um PMOS, which moves the static trip from 0.81 to
+0.73 V at slow (0.88 to 0.78 V at tt, 1.8 V). Only the ISO-gated PMOS of the
+driver stays high threshold, because QB sits low while VDDG is down and leaves
+the QB-gated PMOS on, so the ISO device alone sets the stack's leakage. The
+QB-gated pull-down NMOS is 1 um for the falling DOUT of a 0 read. OUT to DOUT
+is 0.71 ns at slow (1.39 ns before). The power-down bench at fast gives
+14.60 nA of standby and 1.73 nA through the header, as before.
+
+1.11 Offset search decided nothing at 1.4 V
+-------------------------------------------
+The offset deck fired SAE for 2.6 ns and read the outputs at 3 ns, while a read
+holds SAE for about 17 ns, so at 1.4 V, slow, every sample stopped on an
+undecided step. It also ran only at 0.4 V, below REF. Each step now holds SAE
+for 17 ns and is read just before SAE falls, the common mode is the parameter
+vcm (0.4 V by default, for the locked row), and the deck prints decide_ns, the
+slower decision of the two range ends (100 mV either way), from SAE at half
+supply until OUT and OUTB are half a supply apart. The old and new decks give
+6.78 mV on the old sense amplifier at tt.
+
+The records below come from 100 samples each. REF is taken from the column
+bench at the same corner.
+
+========================  =========  ===============  ===============  ==========
+Corner                    vcm (V)    Offset (mV)      decide_ns        Undecided
+========================  =========  ===============  ===============  ==========
+tt, 1.8 V, 27 C           0.4        6.74             0.26 to 0.27     0
+ss, 1.4 V, -40 C          0.431      7.01             0.85 to 0.99     0
+========================  =========  ===============  ===============  ==========
+
 2. Share network and reference
 ==============================
 

@@ -28,6 +28,6 @@ XMBN2  QB   Q    VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 a
 XMDP1  DM   ISO  VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58 $ 20 fF pin load through two in series
 XMDP2  DOUT QB   DM   VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 XMDN1  DOUT ISO  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58 $ holds DOUT low while down
-XMDN2 DOUT QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN2  DOUT QB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ quick fall on a 0 read
 
 .ends output_latch
