@@ -91,4 +91,9 @@ Cload0 DOUT0 0 20f
 .meas tran margin_zero_mv PARAM='1000 * min(ref_b - gbl_b, ref_d - gbl_d)'
 .meas tran t_sense_ns PARAM='1e9 * max(max(t_sense_a, t_sense_b), max(t_sense_c, t_sense_d))'
 .meas tran share_spread_mv PARAM='1000 * max(max(abs(bl_a - gbl_end_a), abs(gbl_end_a - cs0d_a)), max(abs(dbl_a - gblr_a), abs(gblr_a - cs0r_a)))'
+* Sense amplifier and output latch steps on the first 1 read, each from and
+* to half supply, in seconds. Nothing uses them, so a misread leaves the
+* other figures standing.
+.meas tran t_sae_out TRIG v(SAE) VAL='vdd/2' RISE=1 TARG v(xg0.out) VAL='vdd/2' TD=70n RISE=1
+.meas tran t_out_dout TRIG v(xg0.out) VAL='vdd/2' TD=70n RISE=1 TARG v(DOUT0) VAL='vdd/2' TD=70n RISE=1
 .end
