@@ -78,4 +78,10 @@ Cload0 DOUT0 0 20f
 .meas tran margin_zero_mv PARAM='1000 * min(ref_a - gbl_a, ref_d - gbl_d)'
 .meas tran t_sense_ns PARAM='1e9 * max(t_sense_b, t_sense_d)'
 .meas tran share_spread_mv PARAM='1000 * max(max(abs(bl_b - gbl_end_b), abs(gbl_end_b - cs0d_b)), max(abs(dbl_b - gblr_b), abs(gblr_b - cs0r_b)))'
+* SHARE low to SPLIT high at each sense edge, from phase_gen's own chain
+.meas tran gap_share_split_a TRIG v(SHARE) VAL='vdd/2' TD=65n FALL=1 TARG v(SPLIT) VAL='vdd/2' TD=65n RISE=1
+.meas tran gap_share_split_b TRIG v(SHARE) VAL='vdd/2' TD=105n FALL=1 TARG v(SPLIT) VAL='vdd/2' TD=105n RISE=1
+.meas tran gap_share_split_c TRIG v(SHARE) VAL='vdd/2' TD=145n FALL=1 TARG v(SPLIT) VAL='vdd/2' TD=145n RISE=1
+.meas tran gap_share_split_d TRIG v(SHARE) VAL='vdd/2' TD=185n FALL=1 TARG v(SPLIT) VAL='vdd/2' TD=185n RISE=1
+.meas tran gap_share_split_ns PARAM='1e9 * min(min(gap_share_split_a, gap_share_split_b), min(gap_share_split_c, gap_share_split_d))'
 .end

@@ -173,6 +173,40 @@ of precharge gates), whose width keeps the data and reference V_S0 together
 and the power rows hold at tt (153.7 uW, and 218.7 uW with the routed
 sequencer, against 250 uW).
 
+3.8 Sense edge behind the sequencer
+-----------------------------------
+SPLIT and SAE started from CLK RD2 !RD2N, so RD2's clock-to-output lay in the
+sense delay, and CLK to SPLIT took 1.74 ns at slow in the read bench. That
+clock-to-output was itself in doubt (note 7.5). SPLIT is now CLK RD1N. RD1N
+is high from the middle of READ1 to the middle of READ2, so CLK RD1N is
+exactly the high half of READ2 and the sense edge comes through phase_gen
+alone. SAE is still held to the next rising edge by RD2 !CLK (note 3.6).
+phase_gen no longer decodes RD2N, but the sequencer keeps it, because the
+full-swing comparison control still uses it. The column bench gives one SPLIT
+a read for back-to-back reads, for a read after IDLE and for the first read
+after the clamps release, and PREB stays within 10 mV of the supply at the
+sense edge.
+
+3.9 SHARE to SPLIT gap against CLK to SPLIT
+-------------------------------------------
+Behind the old late clock (two inverters at L = 0.8 um), SPLIT came 1.55 ns
+after the CLK pin at slow, with a SHARE to SPLIT gap of 0.99 ns at slow and
+0.43 ns at fast. The long PMOS's rise is about 2.5 times slower at slow than
+at fast, so each 100 ps of gap at fast cost about 250 ps at slow. The late
+clock is now the pull-down of one NMOS at L = 2 um, which is only about 1.5
+times slower at slow, followed by a short inverter, and the SPLIT NAND takes
+it directly. The first clock inverter is twice as wide, so SHARE turns off
+0.12 ns sooner. CLK to SPLIT is 0.94 ns at slow, and the gap is 0.50 ns at
+slow, 0.29 ns at tt and 0.23 ns at fast.
+
+3.10 Split not settled at SAE
+-----------------------------
+With SPLIT to SAE cut to 1.0 ns at slow, CS0R and CS1R were still 10 mV apart
+when SAE rose. Near 0.47 V the split gate conducts through its NMOS alone,
+and the split settles with a time constant of about 0.18 ns at slow. The
+second stage of the SAE delay is now at L = 0.65 um, which gives 1.20 ns and
+leaves 3.7 mV as SAE starts to rise.
+
 4. Benches
 ==========
 

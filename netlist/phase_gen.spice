@@ -11,16 +11,14 @@
 * -----------------------------------------------------------------------------
 
 * clock buffer
-XMCK1N  clkb             CLK            VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMCK1P  clkb             CLK            VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMCK1N  clkb             CLK            VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ SHARE off early, for CLK to SPLIT
+XMCK1P  clkb             CLK            VDDG             VDDG sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 XMCK2N  clkt             clkb           VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMCK2P  clkt             clkb           VDDG             VDDG sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 
 * falling-edge copies and address
 XMRN1N  rd1n_b           RD1N           VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMRN1P  rd1n_b           RD1N           VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMRN2N  rd2n_b           RD2N           VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMRN2P  rd2n_b           RD2N           VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMRA0N  ra0_b            RA0            VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMRA0P  ra0_b            RA0            VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMRA1N  ra1_b            RA1            VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -28,14 +26,17 @@ XMRA1P  ra1_b            RA1            VDDG             VDDG sky130_fd_pr__pfet
 
 * Late copies of the clock hold SHARE and SPLIT back from the edge
 * that starts them, to leave the non-overlap gaps after PRE and SHARE.
+* The SPLIT delay sits in the pull-down of one long NMOS, whose fall is only
+* about 1.5 times slower at slow than at fast, so the 200 ps gap at fast
+* costs little of CLK to SPLIT at slow. The chain's other edges are short.
 XMDS1N  clkb_late_d1     clkb           VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.9  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ sets the PRE to SHARE gap
 XMDS1P  clkb_late_d1     clkb           VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.9  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMDS2N  clkb_late        clkb_late_d1   VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.9  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMDS2P  clkb_late        clkb_late_d1   VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.9  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMDT1N  clkt_late_d1     clkt           VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.8  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ sets the SHARE to SPLIT gap
-XMDT1P  clkt_late_d1     clkt           VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.8  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMDT2N  clkt_late        clkt_late_d1   VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.8  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMDT2P  clkt_late        clkt_late_d1   VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.8  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMDT1N  clkt_late_d1     clkt           VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ sets the SHARE to SPLIT gap
+XMDT1P  clkt_late_d1     clkt           VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMDT2N  clkt_late        clkt_late_d1   VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMDT2P  clkt_late        clkt_late_d1   VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * -----------------------------------------------------------------------------
 * Precharge
@@ -151,19 +152,16 @@ XMC3BP  CSELB3           csel3_t        VDDG             VDDG sky130_fd_pr__pfet
 * Split and sense
 * -----------------------------------------------------------------------------
 
-* SPLIT = CLK RD2 !RD2N, rising after the late clock
-XMLRN1  split_ready_b    clkt           split_ready_b_n1 VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMLRN2  split_ready_b_n1 clkt_late      VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMLRP1  split_ready_b    clkt           VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMLRP2  split_ready_b    clkt_late      VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMLAN   split_ready      split_ready_b  VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMLAP   split_ready      split_ready_b  VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMLDN1  split_b          split_ready    split_b_n1       VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMLDN2  split_b_n1       RD2            split_b_n2       VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMLDN3  split_b_n2       rd2n_b         VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMLDP1  split_b          split_ready    VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMLDP2  split_b          RD2            VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMLDP3  split_b          rd2n_b         VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+* SPLIT = CLK RD1N, rising after the late clock. RD1N is high from the
+* middle of READ1 to the middle of READ2, so SPLIT starts at the sense edge
+* from the clock alone and no flop output lies in the sense path. RD2N is no
+* longer decoded, and its port stays so that the sequencer is unchanged.
+XMLDN1  split_b          clkt_late      split_b_n1       VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMLDN2  split_b_n1       clkt           split_b_n2       VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMLDN3  split_b_n2       RD1N           VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMLDP1  split_b          clkt_late      VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMLDP2  split_b          clkt           VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMLDP3  split_b          RD1N           VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMLON   SPLIT            split_b        VSS              VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 40 fF
 XMLOP   SPLIT            split_b        VDDG             VDDG sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMLTN   split_t          split_b        VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -171,15 +169,15 @@ XMLTP   split_t          split_b        VDDG             VDDG sky130_fd_pr__pfet
 XMLBN   SPLITB           split_t        VSS              VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 40 fF
 XMLBP   SPLITB           split_t        VDDG             VDDG sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
-* SAE at least 1 ns after SPLIT (slow). It stays up through the low half of
-* READ2 and falls at the next rising edge, before the next PRE, because at
+* SAE 1.19 ns after SPLIT at slow, once the split has settled within 5 mV.
+* It stays up through the low half of READ2 and falls at the next rising edge, before the next PRE, because at
 * 1.4 V and slow the latch needs more than the high half to resolve a 1.
 * The hold term comes from clkb, one gate ahead of SPLIT's fall, so SAE does
 * not dip at the falling edge.
 XMDE1N  split_late_d1    split_t        VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ sets the SPLIT to SAE gap
 XMDE1P  split_late_d1    split_t        VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMDE2N  split_late       split_late_d1  VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMDE2P  split_late       split_late_d1  VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMDE2N  split_late       split_late_d1  VSS              VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ trims the gap to the split's settling
+XMDE2P  split_late       split_late_d1  VDDG             VDDG sky130_fd_pr__pfet_01v8 w=0.84 l=0.65 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * sae_b = !(SPLIT split_late + RD2 !CLK)
 XMEDN1  sae_b            split_t        sae_b_n1         VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
