@@ -461,14 +461,62 @@ RD2 and RA) and 5 ns (the others).
 
 7.5 Clock to output of the d_cosim sequencer
 --------------------------------------------
-The flow's timing gives about 2.9 ns from CLK to RD1, RD2 and RA with the
-ss_n40C_1v44 library and its 5% derate, against the 1.30 ns that the read
-bench's d_cosim wrapper takes. Simulated as kit-cell transistors at the slow
-corner (1.5 V), the routed netlist takes 1.27 ns, so the wrapper keeps 1.30 ns.
-The project row ``sequencer_clock_to_output`` holds the routed netlist to it
-at every corner. A read of the whole macro with the routed sequencer as
-transistors (``make read-gates``) gave 8.19 ns of sense delay at slow against
-8.25 ns with the wrapper.
+The d_cosim wrapper took 1.30 ns from CLK to every output, the routed
+netlist on transistors at slow (1.27 ns), while the flow's timing gave about
+2.9 ns for the same outputs. Each output of the wrapper, and each stand-in
+source of the column bench, now takes the larger of the two figures at slow,
+counted from the edge that launches it. Table 1 gives them.
+
+.. list-table:: Table 1. Slow clock-to-output of the sequencer (ns)
+   :header-rows: 1
+
+   * - Output
+     - Flow, ss_n40C_1v44
+     - Transistors, ss, 1.5 V
+     - Wrapper
+   * - RD1
+     - 2.95
+     - 1.27
+     - 2.96
+   * - RD2
+     - 2.94
+     - 1.27
+     - 2.94
+   * - RA (worst bit)
+     - 2.97
+     - 1.20
+     - 2.97
+   * - RD1N, from the falling edge
+     - 5.53
+     - 2.77
+     - 5.54
+   * - RD2N, from the falling edge
+     - 4.49
+     - 2.09
+     - 4.49
+   * - HDR_ON
+     - 4.10
+     - 2.03
+     - 4.11
+   * - CLAMP
+     - 4.17
+     - 1.30
+     - 4.17
+
+The two sources differ by more than two to one for three reasons. The
+Liberty is characterised at 1.44 V, below the slow corner's 1.5 V, and it is
+slower than the kit's models in ngspice even at the same supply. A lone
+dfrtp_1 into 10 fF takes 1.10 ns in the Liberty against 0.66 ns in ngspice at
+1.44 V and 0.56 ns at 1.5 V. The flow adds its 5% late derate. The clock
+reaches the flops through the OR with PD and the clock tree, which the flow
+counts at 1.16 ns to the rising-edge flops and 2.38 ns to the falling-edge
+ones, so the Liberty's pessimism is taken on every stage of the clock path as
+well as on the flop and its output buffer. The transistor figures come from
+the routed cells without extracted wire (benches/sequencer_timing.sp). The
+project row ``sequencer_clock_to_output`` still holds RD1, RD2 and RA of the
+routed gates to 1.30 ns on transistors. A read of the whole macro with the
+routed sequencer as transistors (``make read-gates``) gave 8.19 ns of sense
+delay at slow against 8.25 ns with the former 1.30 ns wrapper.
 
 7.6 Flow tool traps
 -------------------
@@ -476,6 +524,24 @@ OpenROAD's ``insert_buffer -load_pins`` crashed, so hold padding at single
 pins was dropped. The flow's make broke when run from another make (the
 caller's job server and flags), so the script clears them. Icarus crashed on a
 task that takes a dynamic array, so the logic bench uses fixed arrays.
+
+7.7 Duty extremes as two clocks
+-------------------------------
+The constraints first modelled 45% and 55% duty as two clocks on CLK, made
+physically exclusive. CTS stopped with CTS-0114, because the second clock
+overlapped the first. The clock keeps the 45% waveform, and paths from the
+falling to the rising edge carry 2 ns of set-up uncertainty, which leaves
+them the 9 ns low half at 55% duty.
+
+7.8 Output slack spent on delay cells
+-------------------------------------
+With RD1 and RA bounded at 3.5 ns, the most that still leaves PRE its window,
+and RD2 due only before the falling edge, the flow gave RD2 a
+clkdlybuf4s50_1 as its output buffer (4.20 ns in its timing) and RA up to
+3.22 ns. On transistors the routed RD2 took 2.05 ns at slow, against the
+1.30 ns project row. RD1, RD2 and RA are held to 3 ns again, and the flow
+returns buf_2 outputs at 2.94 to 2.97 ns. RD1N, RD2N, HDR_ON and CLAMP keep
+their delay cells within their looser bounds.
 
 8. Energy benches
 =================

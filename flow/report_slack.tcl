@@ -22,6 +22,19 @@ foreach corner {slow fast} {
     }
 }
 
+# ---------------------------------------------------------------- outputs
+# Slow clock to output of each pin, from the edge that launches it
+foreach {port edge} [list HDR_ON 0 CLAMP 0 RD1 0 RD1N $short_high RD2 0 RD2N $short_high \
+                         RA0 0 RA1 0 RA2 0 RA3 0 RA4 0 RA5 0] {
+    set worst 0
+    foreach path [find_timing_paths -from [get_clocks clk] -to [get_ports $port] \
+                      -path_delay max -corner slow -group_path_count 8 -endpoint_path_count 8] {
+        set arrival [get_property [lindex [get_property $path points] end] arrival]
+        set worst [expr {max($worst, $arrival - $edge)}]
+    }
+    puts [format "output slow %s %.3f" $port $worst]
+}
+
 # ---------------------------------------------------------------- paths
 foreach corner {slow fast} {
     report_checks -path_delay max -corner $corner -group_path_count 2

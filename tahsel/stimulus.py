@@ -151,8 +151,18 @@ def sources():
     return "\n".join(lines) + "\n"
 
 
-# Column bench: sources stand in for the sequencer's flops.
-CLOCK_TO_OUTPUT = 1e-9
+# Column bench: sources stand in for the sequencer's flops. Each output takes
+# the larger of two slow figures, the flow's static timing and the routed
+# gates on transistors. RD1N and RD2N count from the falling edge.
+CLOCK_TO_OUTPUT = {
+    "HDR_ON": 4.11e-9,
+    "CLAMP":  4.17e-9,
+    "RD1":    2.96e-9,
+    "RD1N":   5.54e-9,
+    "RD2":    2.94e-9,
+    "RD2N":   4.49e-9,
+    "RA":     2.97e-9,
+}
 COLUMN_WORDS = (0, 12, 12, 0)
 COLUMN_FIRST_READ_EDGE = 2
 CLAMP_RELEASE_EDGE = 1
@@ -170,16 +180,13 @@ def column_sources():
     delay = CLOCK_TO_OUTPUT
     half = PERIOD / 2
     read1 = [edge(COLUMN_FIRST_READ_EDGE + 2 * index) for index in range(len(COLUMN_WORDS))]
-    pulses = {
-        "RD1": [(start + delay, start + PERIOD + delay) for start in read1],
-        "RD1N": [(start + half + delay, start + PERIOD + half + delay) for start in read1],
-        "RD2": [(start + PERIOD + delay, start + 2 * PERIOD + delay) for start in read1],
-        "RD2N": [(start + PERIOD + half + delay, start + 2 * PERIOD + half + delay) for start in read1],
-    }
+    launch = {"RD1": 0, "RD1N": half, "RD2": PERIOD, "RD2N": PERIOD + half}
+    pulses = {name: [(start + offset + delay[name], start + offset + PERIOD + delay[name]) for start in read1]
+              for name, offset in launch.items()}
     lines = _opening("column_stimulus.spice", "Sources of the column bench") + [
-        f"Vhdr hdr_source 0 PWL({_pwl([edge(0) + delay], 0)})",
+        f"Vhdr hdr_source 0 PWL({_pwl([edge(0) + delay['HDR_ON']], 0)})",
         f"Rhdr hdr_source HDR_ON {SOURCE_OHMS}",
-        f"Vclamp clamp_source 0 PWL({_pwl([edge(CLAMP_RELEASE_EDGE) + delay], 1)})",
+        f"Vclamp clamp_source 0 PWL({_pwl([edge(CLAMP_RELEASE_EDGE) + delay['CLAMP']], 1)})",
         f"Rclamp clamp_source CLAMP {SOURCE_OHMS}",
     ]
     # The falling-edge copies move with the clock's falling edge.
@@ -191,7 +198,7 @@ def column_sources():
         lines.append(f"V{name.lower()} {name.lower()}_source 0 PWL({_pwl(changes, 0, shift)})")
         lines.append(f"R{name.lower()} {name.lower()}_source {name} {SOURCE_OHMS}")
     for bit in range(ADDRESS_BITS):
-        steps = [(start + delay, (word >> bit) & 1) for start, word in zip(read1, COLUMN_WORDS)]
+        steps = [(start + delay["RA"], (word >> bit) & 1) for start, word in zip(read1, COLUMN_WORDS)]
         lines.append(f"Vra{bit} ra{bit}_source 0 PWL({_pwl(_level_changes(steps), 0)})")
         lines.append(f"Rra{bit} ra{bit}_source RA{bit} {SOURCE_OHMS}")
     return "\n".join(lines) + "\n"

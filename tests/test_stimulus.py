@@ -2,6 +2,7 @@
 # test_stimulus.py    Read order and pin sources of the read bench
 # -----------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 from tahsel import stimulus
@@ -50,12 +51,32 @@ def test_column_reads_zero_one_one_zero_in_group_zero():
 
 def test_column_flop_outputs_follow_the_edges():
     text = stimulus.column_sources()
-    # RD1 of the first read rises one clock-to-output after edge 2 (50 ns)
-    assert "Vrd1 rd1_source 0 PWL(0 0 50.9000n 0 51.1000n {vdd} 70.9000n {vdd} 71.1000n 0" in text
-    # RD1N is the same pulse half a period later, moved with the duty cycle
-    assert ("Vrd1n rd1n_source 0 PWL(0 0 {60.9000n+(duty-0.5)*20.0000n} 0 "
-            "{61.1000n+(duty-0.5)*20.0000n} {vdd}") in text
+    # RD1 of the first read rises 2.96 ns after edge 2 (50 ns)
+    assert "Vrd1 rd1_source 0 PWL(0 0 52.8600n 0 53.0600n {vdd} 72.8600n {vdd} 73.0600n 0" in text
+    # RD1N rises 5.54 ns after the falling edge, which moves with the duty cycle
+    assert ("Vrd1n rd1n_source 0 PWL(0 0 {65.4400n+(duty-0.5)*20.0000n} 0 "
+            "{65.6400n+(duty-0.5)*20.0000n} {vdd}") in text
     assert "Vra0 ra0_source 0 PWL(0 0 1n 0)" in text
+
+
+def test_column_flop_outputs_meet_the_phase_budgets():
+    delay = stimulus.CLOCK_TO_OUTPUT
+    short_half = 0.45 * stimulus.PERIOD
+    set_up = 0.5e-9
+    # PRE keeps 4 ns of CS0 precharge at 45% duty up to 3.5 ns
+    assert max(delay["RD1"], delay["RA"]) <= 3.5e-9
+    # RD1N arms the sense edge inside the 55% low half, RD2 holds SAE from the 45% falling edge
+    assert delay["RD1N"] <= short_half - set_up
+    assert delay["RD2"] <= short_half - set_up
+
+
+def test_wrapper_takes_the_column_delays():
+    text = Path("netlist/tahsel_sequencer.spice").read_text()
+    buffers = {name: int(value) for name, value in
+               re.findall(r"^\.model sequencer_(\w+)\s+d_buffer rise_delay=(\d+)p fall_delay=\2p$", text, re.M)}
+    # 10 ps input bridge, 1 ps d_cosim and half of the 200 ps output edge
+    expected = {name.lower(): round(value * 1e12) - 111 for name, value in stimulus.CLOCK_TO_OUTPUT.items()}
+    assert buffers == expected
 
 
 def test_power_down_cuts_one_read_in_its_share():
