@@ -96,4 +96,10 @@ Cload0 DOUT0 0 20f
 * other figures standing.
 .meas tran t_sae_out TRIG v(SAE) VAL='vdd/2' RISE=1 TARG v(xg0.out) VAL='vdd/2' TD=70n RISE=1
 .meas tran t_out_dout TRIG v(xg0.out) VAL='vdd/2' TD=70n RISE=1 TARG v(DOUT0) VAL='vdd/2' TD=70n RISE=1
+* SHARE low to SPLIT high at each sense edge, from phase_gen's own chain
+.meas tran gap_share_split_a TRIG v(SHARE) VAL='vdd/2' TD=65n FALL=1 TARG v(SPLIT) VAL='vdd/2' TD=65n RISE=1
+.meas tran gap_share_split_b TRIG v(SHARE) VAL='vdd/2' TD=105n FALL=1 TARG v(SPLIT) VAL='vdd/2' TD=105n RISE=1
+.meas tran gap_share_split_c TRIG v(SHARE) VAL='vdd/2' TD=145n FALL=1 TARG v(SPLIT) VAL='vdd/2' TD=145n RISE=1
+.meas tran gap_share_split_d TRIG v(SHARE) VAL='vdd/2' TD=185n FALL=1 TARG v(SPLIT) VAL='vdd/2' TD=185n RISE=1
+.meas tran gap_share_split_ns PARAM='1e9 * min(min(gap_share_split_a, gap_share_split_b), min(gap_share_split_c, gap_share_split_d))'
 .end
