@@ -13,7 +13,7 @@ GROUPS    = 0 1 2 3
 GENERATED = $(foreach g,$(GROUPS),netlist/array_slice_g$(g).spice netlist/group_slice_g$(g).spice)
 STIMULUS  = benches/read_stimulus.spice benches/column_stimulus.spice
 SEQUENCER = build/rtl/tahsel_sequencer.vvp
-LAYOUT    = build/gds/group_slice_g0.gds
+LAYOUT    = $(foreach g,$(GROUPS),build/gds/group_slice_g$(g).gds)
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
@@ -42,18 +42,18 @@ $(SEQUENCER): rtl/tahsel_sequencer.sv
 # ---------------------------------------------------------------- layout
 layout: $(LAYOUT)
 
-# Magic carries on after a script error, so the GDS is removed first and
-# must exist afterwards.
-$(LAYOUT): layout/group_slice_g0.tcl $(CONTENTS)
+# One script draws every group strip. Magic carries on after a script error,
+# so the GDS is removed first and must exist afterwards.
+build/gds/group_slice_g%.gds: layout/group_slice.tcl $(CONTENTS)
 	mkdir -p $(dir $@)
 	rm -f $@
-	CONTENTS=$(CONTENTS) magic -dnull -noconsole -rcfile $(MAGICRC) layout/group_slice_g0.tcl < /dev/null > build/gds/group_slice_g0.log 2>&1
+	GROUP=$* CONTENTS=$(CONTENTS) magic -dnull -noconsole -rcfile $(MAGICRC) layout/group_slice.tcl < /dev/null > build/gds/group_slice_g$*.log 2>&1
 	test -f $@
 
 layout-png: doc/group_slice_g0_layout.png
 
-doc/group_slice_g0_layout.png: $(LAYOUT) doc/plot_layout.py
-	$(KLAYOUT_PYTHON) doc/plot_layout.py $(LAYOUT) $@
+doc/group_slice_g0_layout.png: build/gds/group_slice_g0.gds doc/plot_layout.py
+	$(KLAYOUT_PYTHON) doc/plot_layout.py $< $@
 
 # ---------------------------------------------------------------- main job and tests
 read: deps all

@@ -1,18 +1,155 @@
 # -----------------------------------------------------------------------------
-# group_slice_g0.tcl    Layout of group 0, array and read path
+# group_slice.tcl    Layout of one group strip, array and read path
+# -----------------------------------------------------------------------------
+# GROUP=0..3 and CONTENTS=file pick the group; the script writes
+# build/gds/group_slice_gN.gds. Every group has the same outline and the same
+# pin heights; only the array's diffusion follows the contents.
+
+set group    [expr {[info exists env(GROUP)] ? $env(GROUP) : 0}]
+set contents [expr {[info exists env(CONTENTS)] ? $env(CONTENTS) : "tests/cases/mixed_pattern.hex"}]
+if {![regexp {^[0-3]$} $group]} {
+    error "GROUP must be 0, 1, 2 or 3, not '$group'"
+}
+set top_cell group_slice_g$group
+set output   build/gds/$top_cell.gds
+
+# Sizes are in um, x = 0 is the strip's axis. Metal2 runs across the strip
+# (word lines, phase lines and each row's own tracks), metal3 straps run down
+# it, and metal1 joins each device to the tracks of its row. The capacitors
+# sit on metal3/capm over the lower rows, left of the straps.
+
+set XL     -7.0
+set XR      12.0
+set PHASES {PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
+            CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD}
+
+# -----------------------------------------------------------------------------
+# Device tables, one entry a device: {row name model w l left gate right}
+# A gate of =left or =right is tied to that pad. {row space d} leaves a gap.
+# A trailing well net puts a PMOS in its own n-well on that net.
 # -----------------------------------------------------------------------------
 
-set contents [expr {[info exists env(CONTENTS)] ? $env(CONTENTS) : "tests/cases/mixed_pattern.hex"}]
-set output   build/gds/group_slice_g0.gds
+# column_select: data side, and the dummy side (reference.spice's Xselect)
+# in the same order, so that GBL and GBLR get tracks of the same length.
+# No bit-line pad faces a GBL pad of another column.
+set SELECT {
+    {sel_n  MD0   nfet_01v8     0.42 0.15 VSS  CSELB0 BL0}
+    {sel_n  MN0   nfet_01v8_lvt 0.42 0.15 BL0  CSEL0  GBL}
+    {sel_n  MN1   nfet_01v8_lvt 0.42 0.15 GBL  CSEL1  BL1}
+    {sel_n  MD1   nfet_01v8     0.42 0.15 BL1  CSELB1 VSS}
+    {sel_n  MD2   nfet_01v8     0.42 0.15 VSS  CSELB2 BL2}
+    {sel_n  MN2   nfet_01v8_lvt 0.42 0.15 BL2  CSEL2  GBL}
+    {sel_n  MN3   nfet_01v8_lvt 0.42 0.15 GBL  CSEL3  BL3}
+    {sel_n  MD3   nfet_01v8     0.42 0.15 BL3  CSELB3 VSS}
+    {sel_p  MP0   pfet_01v8_lvt 0.42 0.35 BL0  CSELB0 GBL}
+    {sel_p  MP1   pfet_01v8_lvt 0.42 0.35 GBL  CSELB1 BL1}
+    {sel_p  MP2   pfet_01v8_lvt 0.42 0.35 BL2  CSELB2 GBL}
+    {sel_p  MP3   pfet_01v8_lvt 0.42 0.35 GBL  CSELB3 BL3}
+    {sel_p  RMP0  pfet_01v8_lvt 0.42 0.35 DBL  SHAREB GBLR}
+    {sel_p  RMP1  pfet_01v8_lvt 0.42 0.35 GBLR VDDG   VSS}
+    {sel_p  RMP2  pfet_01v8_lvt 0.42 0.35 VSS  VDDG   GBLR}
+    {sel_p  RMP3  pfet_01v8_lvt 0.42 0.35 GBLR VDDG   VSS}
+    {selr_n RMD0  nfet_01v8     0.42 0.15 VSS  SHAREB DBL}
+    {selr_n RMN0  nfet_01v8_lvt 0.42 0.15 DBL  SHARE  GBLR}
+    {selr_n RMN1  nfet_01v8_lvt 0.42 0.15 GBLR =right VSS}
+    {selr_n RMD1  nfet_01v8     0.42 0.15 VSS  VDDG   VSS}
+    {selr_n RMD2  nfet_01v8     0.42 0.15 VSS  VDDG   VSS}
+    {selr_n RMN2  nfet_01v8_lvt 0.42 0.15 VSS  =left  GBLR}
+    {selr_n RMN3  nfet_01v8_lvt 0.42 0.15 GBLR =right VSS}
+    {selr_n RMD3  nfet_01v8     0.42 0.15 VSS  VDDG   VSS}
+    {clamp  MCLMP nfet_01v8     0.42 0.15 GBL  CLAMPD VSS}
+    {clamp  MC0   nfet_01v8     0.42 0.15 VSS  CLAMPD BL0}
+    {clamp  MC1   nfet_01v8     0.42 0.15 BL1  CLAMPD VSS}
+    {clamp  MC2   nfet_01v8     0.42 0.15 VSS  CLAMPD BL2}
+    {clamp  MC3   nfet_01v8     0.42 0.15 BL3  CLAMPD VSS}
+    {clamp  RMC0  nfet_01v8     0.42 0.15 VSS  CLAMPD DBL}
+    {clamp  RMC1  nfet_01v8     0.42 0.15 VSS  CLAMPD VSS}
+    {clamp  RMC2  nfet_01v8     0.42 0.15 VSS  CLAMPD VSS}
+    {clamp  RMC3  nfet_01v8     0.42 0.15 VSS  CLAMPD VSS}
+    {clamp  RMCLMP nfet_01v8    0.42 0.15 VSS  CLAMPD GBLR}
+}
 
-# Sizes are in um. Metal2 runs across the cell, metal3 runs down it, and
-# metal1 joins each device to the tracks above (gates) and below (sources and
-# drains). The sense amplifier's axis is x = 0.
+# share_network twice, mirrored about the axis, and the reference split
+set SHARE {
+    {share_n MSN   nfet_01v8_lvt 0.42 0.15 GBL  SHARE  CS0D}
+    {share_n MCHG  nfet_01v8     2    0.5  CS0D CS0PRE VDDG}
+    {share_n MRST  nfet_01v8     0.84 0.15 VSS  CS0RST CS0D}
+    {share_n RMRST nfet_01v8     0.84 0.15 CS0R CS0RST VSS}
+    {share_n RMCHG nfet_01v8     2    0.5  VDDG CS0PRE CS0R}
+    {share_n RMSN  nfet_01v8_lvt 0.42 0.15 CS0R SHARE  GBLR}
+    {share_n MSNS  nfet_01v8_lvt 0.42 0.15 CS0R SPLIT  CS1R}
+    {share_n MDIS  nfet_01v8     0.42 0.15 CS1R CS0RST VSS}
+    {share_p MSPS  pfet_01v8_lvt 0.42 0.35 CS0R SPLITB CS1R}
+    {share_p MPRE  pfet_01v8     1    0.15 VDDG PREB   GBL}
+    {share_p MSP   pfet_01v8_lvt 0.42 0.35 GBL  SHAREB CS0D}
+    {share_p RMSP  pfet_01v8_lvt 0.42 0.35 CS0R SHAREB GBLR}
+    {share_p RMPRE pfet_01v8     1    0.15 GBLR PREB   VDDG}
+    {share_p MDSP  pfet_01v8_lvt 0.42 0.35 VSS  VDDG   CS1R}
+    {sa_n    MDRST nfet_01v8     0.42 0.15 CS1R =right VSS}
+    {sa_n    MDCHG nfet_01v8     2    0.5  CS1R =right VSS}
+    {sa_n    MDSN  nfet_01v8_lvt 0.42 0.15 CS1R =right VSS}
+}
 
-set XL     -19.0
-set XR      20.0
-set PHASES {PRE PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
-            CSELB0 CSELB1 CSELB2 CSELB3 CSELR CSELBR SPLIT SPLITB SAE CLAMPD}
+# sense_amp.spice. The input pair is ABBA between two dummies (all on VDDG,
+# dropped by LVS); the replica gates have a row of their own.
+set SENSE_AMP {
+    {sa_p   MLPP  pfet_01v8_lvt 4    0.35 OUTB OUT   XP}
+    {sa_p   DUMA  pfet_01v8     5    0.15 VDDG =left VDDG}
+    {sa_p   MINP1 pfet_01v8     5    0.15 XP   GBL   TAIL}
+    {sa_p   MINN1 pfet_01v8     5    0.15 TAIL CS0R  XN}
+    {sa_p   MINN2 pfet_01v8     5    0.15 XN   CS0R  TAIL}
+    {sa_p   MINP2 pfet_01v8     5    0.15 TAIL GBL   XP}
+    {sa_p   DUMB  pfet_01v8     5    0.15 VDDG =left VDDG}
+    {sa_p   MLPN  pfet_01v8_lvt 4    0.35 XN   OUTB  OUT}
+    {sa_rep MENP  pfet_01v8     2    0.15 SAEB SAE   VDDG}
+    {sa_rep MT    pfet_01v8_lvt 3    0.35 VDDG SAEB  TAIL}
+    {sa_rep MRD1  pfet_01v8     5    0.15 VSS  CS0D  VSS}
+    {sa_rep MRD2  pfet_01v8     5    0.15 VSS  CS0D  VSS}
+    {sa_rep MRG1  pfet_01v8     5    0.15 VSS  GBLR  VSS}
+    {sa_rep MRG2  pfet_01v8     5    0.15 VSS  GBLR  VSS}
+    {sa_rep MRR1  pfet_01v8     5    0.15 VSS  CS1R  VSS}
+    {sa_rep MRR2  pfet_01v8     5    0.15 VSS  CS1R  VSS}
+    {sa_n   MENN  nfet_01v8     1    0.15 VSS  SAE   SAEB}
+    {sa_n   MRXP  nfet_01v8     0.42 0.15 VSS  SAEB  XP}
+    {sa_n   MROP  nfet_01v8     0.42 0.15 OUTB SAEB  VSS}
+    {sa_n   MLNP  nfet_01v8     2    0.3  VSS  OUT   OUTB}
+    {sa_n   MLNN  nfet_01v8     2    0.3  OUT  OUTB  VSS}
+    {sa_n   MRON  nfet_01v8     0.42 0.15 VSS  SAEB  OUT}
+    {sa_n   MRXN  nfet_01v8     0.42 0.15 XN   SAEB  VSS}
+}
+
+# output_latch.spice; the DOUT driver PMOS sit in their own n-well on VDD
+set OUTPUT_LATCH {
+    {latch_p MDP2  pfet_01v8_hvt 2    0.15 DOUT QB     DM   VDD}
+    {latch_p MDP1  pfet_01v8_hvt 2    0.15 DM   CLAMPD VDD  VDD}
+    {latch_p space 1.5}
+    {latch_p MQP1  pfet_01v8     0.84 0.15 VDDG OUTB   QM}
+    {latch_p MQP2  pfet_01v8     0.84 0.15 QM   QB     Q}
+    {latch_p MBP2  pfet_01v8     0.84 0.15 QB   Q      QBM}
+    {latch_p MBP1  pfet_01v8     0.84 0.15 QBM  OUT    VDDG}
+    {latch_n MQCLR nfet_01v8     0.42 0.15 VSS  CLAMPD Q}
+    {latch_n MQN1  nfet_01v8     0.42 0.15 Q    OUTB   VSS}
+    {latch_n MQN2  nfet_01v8     0.42 0.15 VSS  QB     Q}
+    {latch_n MBN1  nfet_01v8     0.42 0.15 QB   OUT    VSS}
+    {latch_n MBN2  nfet_01v8     0.42 0.15 VSS  Q      QB}
+    {latch_n MDN1  nfet_01v8     0.5  0.15 DOUT CLAMPD VSS}
+    {latch_n MDN2  nfet_01v8     0.5  0.15 VSS  QB     DOUT}
+}
+
+# Rows from the array down: {row kind rails}
+set ROWS {
+    {clamp   n VSS}
+    {selr_n  n VSS}
+    {sel_n   n VSS}
+    {sel_p   p VDDG}
+    {share_n n VSS}
+    {share_p p VDDG}
+    {sa_p    p VDDG}
+    {sa_rep  p VDDG}
+    {sa_n    n VSS}
+    {latch_p p {VDDG VDD}}
+    {latch_n n VSS}
+}
 
 # -----------------------------------------------------------------------------
 # Drawing primitives
@@ -26,6 +163,11 @@ proc rect {layer x1 y1 x2 y2} {
     box [on_grid [expr {min($x1, $x2)}]]um [on_grid [expr {min($y1, $y2)}]]um \
         [on_grid [expr {max($x1, $x2)}]]um [on_grid [expr {max($y1, $y2)}]]um
     paint $layer
+}
+
+# a square of side 2h about (x, y)
+proc square {layer x y h} {
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 proc via1 {x y} {
@@ -44,6 +186,13 @@ proc via3 {x y} {
     rect metal3 [expr {$x - 0.2}]   [expr {$y - 0.2}]  [expr {$x + 0.2}]   [expr {$y + 0.2}]
     rect metal4 [expr {$x - 0.3}]   [expr {$y - 0.3}]  [expr {$x + 0.3}]   [expr {$y + 0.3}]
     rect via3   [expr {$x - 0.16}]  [expr {$y - 0.16}] [expr {$x + 0.16}]  [expr {$y + 0.16}]
+}
+
+# local interconnect to metal1 at (x, y)
+proc mcon {x y} {
+    square locali $x $y 0.085
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    square mcon $x $y 0.085
 }
 
 proc tag {name layer x y} {
@@ -99,19 +248,20 @@ proc tie {x side px diff_top gate_top} {
 }
 
 # -----------------------------------------------------------------------------
-# Tracks, rails and straps
+# Tracks, rails and landings
 # -----------------------------------------------------------------------------
 
-# A net remembers its metal2 tracks and the other points a strap may join:
-# metal1 rails and metal3 plates. A track grows to cover what lands on it.
+# A net remembers its metal2 tracks and the other points its strap joins:
+# metal1 rails (with their extent), metal2 pads and capacitor leads. A track
+# grows to cover what lands on it.
 proc track {net y x} {
     global tracks
     lappend tracks($net,$y) $x
 }
 
-proc landing {net kind x y} {
+proc landing {net kind y {x1 {}} {x2 {}}} {
     global landings
-    lappend landings($net) [list $kind $x $y]
+    lappend landings($net) [list $kind $y $x1 $x2]
 }
 
 proc rail {kind net y x1 x2} {
@@ -125,37 +275,10 @@ proc rail {kind net y x1 x2} {
     rect $cont   [expr {$x1 + 0.4}]  [expr {$y - 0.085}] [expr {$x2 - 0.4}]  [expr {$y + 0.085}]
     rect metal1  [expr {$x1 + 0.34}] [expr {$y - 0.145}] [expr {$x2 - 0.34}] [expr {$y + 0.145}]
     rect mcon    [expr {$x1 + 0.4}]  [expr {$y - 0.085}] [expr {$x2 - 0.4}]  [expr {$y + 0.085}]
-    landing $net rail $x1 $y
+    landing $net rail $y [expr {$x1 + 0.6}] [expr {$x2 - 0.6}]
 }
 
-# A strap joins every track, rail and plate of its net at one x.
-proc strap {net x {label 0}} {
-    global tracks landings
-    set ys {}
-    foreach key [array names tracks $net,*] {
-        set y [lindex [split $key ,] 1]
-        track $net $y $x
-        via2 $x $y
-        lappend ys $y
-    }
-    foreach point [expr {[info exists landings($net)] ? $landings($net) : {}}] {
-        lassign $point kind px y
-        # along the rail, to stay within its height
-        if {$kind eq "rail"} {
-            rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-            rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-            via2 $x $y
-        }
-        lappend ys $y
-    }
-    set ys [lsort -real $ys]
-    rect metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
-    if {$label} {
-        tag $net metal3 $x [lindex $ys end]
-    }
-}
-
-# Word lines and phase lines cross the whole cell, so that the groups abut.
+# Word lines and phase lines cross the whole strip, so that the groups abut.
 proc draw_tracks {} {
     global tracks XL XR PHASES
     foreach key [array names tracks] {
@@ -176,108 +299,109 @@ proc draw_tracks {} {
 # Device rows
 # -----------------------------------------------------------------------------
 
-# A row holds devices of one type, their diffusions bottom-aligned, with the
-# gate tracks above, the source and drain tracks below and the tap rail at the
-# bottom. A device is {name model w l left gate right}, where a gate of =left
-# or =right is tied to that pad; {space d} leaves a gap. The core is centred
-# on the axis, and the left and right lists run outwards from it.
-proc row {kind top gate_nets pad_nets rails core left_wing right_wing {right_start {}} {wells {}}} {
-    global XL XR
+# A row holds the devices of one table row, centred on the axis, their
+# diffusions bottom-aligned, with the gate tracks above, the source and drain
+# tracks below and the tap rail at the bottom. Returns the next row's top.
+proc row {tag kind rails top joined_well} {
+    global XL XR DEVICES
 
-    set high 0
-    set core_width -0.5
-    foreach device [concat $core $left_wing $right_wing] {
-        lassign $device name model w l
-        if {$name ne "space"} {
-            set gap [expr {$kind eq "p" ? 0.205 : 0.16}]
-            set high [expr {max($high, $w + $gap + 0.23)}]
+    set devices {}
+    foreach device $DEVICES {
+        if {[lindex $device 0] eq $tag} {
+            lappend devices [lrange $device 1 end]
         }
     }
-    foreach device $core {
-        set core_width [expr {$core_width + [lindex $device 3] + 0.58 + 0.5}]
+    set gate_nets {}
+    set pad_nets {}
+    set high 0
+    set width -0.5
+    foreach device $devices {
+        lassign $device name model w l left gate right
+        if {$name eq "space"} {
+            set width [expr {$width + $model}]
+            continue
+        }
+        set width [expr {$width + $l + 1.08}]
+        set gap [expr {$kind eq "p" ? 0.205 : 0.16}]
+        set high [expr {max($high, $w + $gap + 0.23)}]
+        if {![string match =* $gate] && [lsearch -exact $gate_nets $gate] < 0} {
+            lappend gate_nets $gate
+        }
+        foreach net [list $left $right] {
+            if {[lsearch -exact $rails $net] < 0 && [lsearch -exact $pad_nets $net] < 0} {
+                lappend pad_nets $net
+            }
+        }
     }
-    set core_edge [expr {max($core_width / 2.0, 0) + 0.5}]
+    if {$width > $XR - $XL - 0.6} {
+        error "row $tag is $width um wide"
+    }
     set lowest_gate [expr {$top - 0.3 - 0.5 * max([llength $gate_nets] - 1, 0)}]
     set yb [expr {$lowest_gate - 0.4 - $high}]
     set np [llength $pad_nets]
     set rail_y [expr {$np > 0 ? $yb - 0.45 - 0.5 * ($np - 1) - 0.6 : $yb - 0.5}]
-    if {$right_start eq {}} {
-        set right_start $core_edge
-    }
 
-    foreach devices [list $core $left_wing $right_wing] \
-            start [list [expr {-max($core_width / 2.0, 0)}] -$core_edge $right_start] \
-            direction {1 -1 1} {
-        set edge $start
-        foreach device $devices {
-            lassign $device name model w l left gate right
-            if {$name eq "space"} {
-                set edge [expr {$edge + $direction * $model}]
+    # wells: consecutive devices on one well net share a well and its rail
+    set wells {}
+    set edge [expr {-$width / 2.0}]
+    foreach device $devices {
+        lassign $device name model w l left gate right well
+        if {$name eq "space"} {
+            set edge [expr {$edge + $model}]
+            continue
+        }
+        if {$well eq {}} {
+            set well [lindex $rails 0]
+        }
+        set half [expr {($l + 0.58) / 2.0}]
+        set x [expr {$edge + $half}]
+        set edge [expr {$x + $half + 0.5}]
+        if {[llength $wells] == 0 || [lindex $wells end 2] ne $well} {
+            lappend wells [list [expr {$x - $half}] [expr {$x + $half}] $well]
+        } else {
+            lset wells end 1 [expr {$x + $half}]
+        }
+        mos $model $w $l $x $yb
+        set px [pad_x $l]
+        set top_pad [gate_top $model $w $yb]
+
+        # gate
+        if {$gate eq "=left" || $gate eq "=right"} {
+            tie $x [expr {$gate eq "=left" ? -1 : 1}] $px [expr {$yb + $w}] $top_pad
+        } else {
+            set y [expr {$top - 0.3 - 0.5 * [lsearch -exact $gate_nets $gate]}]
+            rect metal1 [expr {$x - 0.13}] [expr {$top_pad - 0.1}] [expr {$x + 0.13}] $y
+            via1 $x $y
+            track $gate $y $x
+        }
+
+        # source and drain
+        foreach net [list $left $right] side {-1 1} {
+            set pad [expr {$x + $side * $px}]
+            if {[lsearch -exact $rails $net] >= 0} {
+                rect metal1 [expr {$pad - 0.13}] $rail_y [expr {$pad + 0.13}] [expr {$yb + 0.1}]
                 continue
             }
-            set half [expr {($l + 0.58) / 2.0}]
-            set x [expr {$edge + $direction * $half}]
-            set edge [expr {$x + $direction * ($half + 0.5)}]
-            mos $model $w $l $x $yb
-            set px [pad_x $l]
-            set top_pad [gate_top $model $w $yb]
-
-            # gate
-            if {$gate eq "=left" || $gate eq "=right"} {
-                tie $x [expr {$gate eq "=left" ? -1 : 1}] $px [expr {$yb + $w}] $top_pad
-            } else {
-                set y [expr {$top - 0.3 - 0.5 * [lsearch -exact $gate_nets $gate]}]
-                rect metal1 [expr {$x - 0.13}] [expr {$top_pad - 0.1}] [expr {$x + 0.13}] $y
-                via1 $x $y
-                track $gate $y $x
-            }
-
-            # source and drain
-            foreach net [list $left $right] side {-1 1} {
-                set pad [expr {$x + $side * $px}]
-                if {[lsearch -exact $rails $net] >= 0} {
-                    rect metal1 [expr {$pad - 0.13}] $rail_y [expr {$pad + 0.13}] [expr {$yb + 0.1}]
-                    continue
-                }
-                set index [lsearch -exact $pad_nets $net]
-                if {$index < 0} {
-                    error "$name: net $net has no track in its row"
-                }
-                set y [expr {$yb - 0.45 - 0.5 * $index}]
-                rect metal1 [expr {$pad - 0.13}] $y [expr {$pad + 0.13}] [expr {$yb + 0.1}]
-                via1 $pad $y
-                track $net $y $pad
-            }
+            set y [expr {$yb - 0.45 - 0.5 * [lsearch -exact $pad_nets $net]}]
+            rect metal1 [expr {$pad - 0.13}] $y [expr {$pad + 0.13}] [expr {$yb + 0.1}]
+            via1 $pad $y
+            track $net $y $pad
         }
     }
 
-    # tap rail, in its n-well for PMOS
-    if {$wells eq {}} {
-        set wells [list [list $XL $XR [lindex $rails 0]]]
-    }
-    foreach well $wells {
-        lassign $well x1 x2 net
-        rail $kind $net $rail_y $x1 $x2
+    # tap rail, in its n-well for PMOS; the wells split halfway between groups
+    set n [llength $wells]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $wells $i] x1 x2 net
+        set left  [expr {$i == 0 ? $XL : ([lindex $wells [expr {$i - 1}] 1] + $x1) / 2.0 + 0.7}]
+        set right [expr {$i == $n - 1 ? $XR : ($x2 + [lindex $wells [expr {$i + 1}] 0]) / 2.0 - 0.7}]
+        rail $kind $net $rail_y $left $right
         if {$kind eq "p"} {
-            rect nwell $x1 [expr {$rail_y - 0.45}] $x2 [expr {$yb + $high + 0.25}]
+            set well_top [expr {$joined_well ? $top + 0.4 : $yb + $high + 0.25}]
+            rect nwell $left [expr {$rail_y - 0.45}] $right $well_top
         }
     }
     return [expr {$rail_y - ($kind eq "p" ? 0.5 : 0.3)}]
-}
-
-# Reference side of a mirrored pair: the pads change sides.
-proc mirror {devices} {
-    set mirrored {}
-    foreach device $devices {
-        lassign $device name model w l left gate right
-        if {$name eq "space"} {
-            lappend mirrored $device
-            continue
-        }
-        set gate [string map {=left =right =right =left} $gate]
-        lappend mirrored [list ${name}R $model $w $l $right $gate $left]
-    }
-    return $mirrored
 }
 
 # -----------------------------------------------------------------------------
@@ -303,324 +427,285 @@ proc read_contents {path} {
     return $words
 }
 
-# Each cell has its own source and drain. A present cell gets its channel and
-# a word-line contact; an absent one keeps its bit-line junction as a diode.
-# The dummy column mirrors column 3 and has off cells on the even rows.
-proc array_block {top words} {
-    global XL XR
-    set columns {-13.6 -11.85 -10.1 -8.35}
-    set dummy     7.91
-    set diode [kit_cell diode_pw2nd_05v5 w 0.45 l 0.45 elc 0 erc 0 etc 0 ebc 0]
+# Columns 0 to 3 and the dummy column D run down the strip; a metal1 bit line
+# lies over each. Rows are mirrored in pairs about a shared source contact,
+# and a poly word line crosses columns 0 to 3 from its contact at the left
+# edge. A present cell (stores 0) has its channel diffusion; an absent cell
+# keeps its drain contact on a 0.45 um square pw2nd diode and leaves the gap.
+# The dummy column has an off cell (gate on VSS) in each pair's upper row and
+# an absent one in the lower. The source contacts join a tap at the right.
+set COLUMNS {-4.9 -3.3 -1.7 -0.1 1.5}
+set TAP_X   3.1
+set PAIR    2.02
 
-    set y $top
-    for {set row 0} {$row < 16} {incr row} {
-        set wl [expr {$y - 0.3}]
-        set yb [expr {$wl - 0.75}]
-        set drain_y [expr {$yb + 0.21}]
-        track WL$row $wl $XL
+proc array_block {top words group} {
+    global XL COLUMNS TAP_X PAIR
+    set bottom_diff 0
+    for {set pair 0} {$pair < 8} {incr pair} {
+        set yc [expr {$top - 1.175 - $PAIR * $pair}]
+        # upper row (side +1) then lower row (side -1)
+        foreach row [list [expr {2 * $pair}] [expr {2 * $pair + 1}]] side {1 -1} wx {0.45 1.15} {
+            set g1 [expr {$yc + $side * 0.2}]
+            set g2 [expr {$yc + $side * 0.35}]
+            set gy [expr {$yc + $side * 0.275}]
+            set dy [expr {$yc + $side * 0.65}]
+            # word line: poly from its contact across columns 0 to 3
+            set xw [expr {$XL + $wx}]
+            rect poly [expr {$xw - 0.165}] $g1 [expr {[lindex $COLUMNS 3] + 0.34}] $g2
+            rect poly [expr {$xw - 0.165}] [expr {$gy - 0.135}] [expr {$xw + 0.165}] [expr {$gy + 0.135}]
+            square polycont $xw $gy 0.085
+            rect locali [expr {$xw - 0.165}] [expr {$gy - 0.085}] [expr {$xw + 0.165}] [expr {$gy + 0.085}]
+            mcon $xw $gy
+            via1 $xw $gy
+            track WL$row $gy $xw
 
-        foreach x [concat $columns $dummy] column {0 1 2 3 D} {
-            if {$column eq "D"} {
-                set net DBL
-                set present [expr {$row % 2 == 0}]
-            } else {
-                set net BL$column
-                set present [expr {([lindex $words [expr {4 * $row + $column}]] & 1) == 0}]
-            }
-            if {$present} {
-                mos nfet_01v8 0.42 0.15 $x $yb
-                rect metal1 [expr {$x - 0.35}] $yb [expr {$x - 0.09}] [expr {$yb - 0.5}]
+            foreach x $COLUMNS column {0 1 2 3 D} {
                 if {$column eq "D"} {
-                    tie $x -1 0.22 [expr {$yb + 0.42}] [expr {$yb + 0.81}]
+                    set present [expr {$side == 1}]
                 } else {
-                    via1 $x $wl
+                    set present [expr {(([lindex $words [expr {4 * $row + $column}]] >> $group) & 1) == 0}]
                 }
-            } else {
-                put $diode [expr {$x + 0.22}] $drain_y
+                if {$present} {
+                    rect ndiffusion [expr {$x - 0.21}] $yc [expr {$x + 0.21}] [expr {$yc + $side * 0.795}]
+                    square ndiffc $x $dy 0.085
+                } else {
+                    rect ndiode [expr {$x - 0.225}] [expr {$yc + $side * 0.425}] [expr {$x + 0.225}] [expr {$yc + $side * 0.875}]
+                    square ndiodec $x $dy 0.085
+                }
+                rect locali [expr {$x - 0.085}] [expr {$dy - 0.165}] [expr {$x + 0.085}] [expr {$dy + 0.165}]
+                mcon $x $dy
+                set bottom_diff [expr {$yc + $side * 0.875}]
             }
-            rect metal1 [expr {$x + 0.075}] $yb [expr {$x + 0.365}] [expr {$yb + 0.42}]
-            via1 [expr {$x + 0.22}] $drain_y
-            via2 [expr {$x + 0.22}] $drain_y
-            landing $net plate [expr {$x + 0.22}] $drain_y
+            # the dummy off cell's gate, tied to the source strip
+            if {$side == 1} {
+                set x [lindex $COLUMNS 4]
+                rect poly [expr {$x - 0.34}] $g1 [expr {$x + 0.715}] $g2
+                rect poly [expr {$x + 0.385}] [expr {$gy - 0.135}] [expr {$x + 0.715}] [expr {$gy + 0.135}]
+                square polycont [expr {$x + 0.55}] $gy 0.085
+                rect locali [expr {$x + 0.385}] $yc [expr {$x + 0.715}] [expr {$gy + 0.085}]
+            }
         }
-
-        set rail_y [expr {$yb - 0.56}]
-        rail n VSS $rail_y $XL $XR
-        set y [expr {$rail_y - 0.205 - 0.3}]
-    }
-    return $y
-}
-
-# -----------------------------------------------------------------------------
-# Column selects
-# -----------------------------------------------------------------------------
-
-# Returns the NMOS and PMOS of one side, from the axis outwards. The dummy
-# side's three unused selects sit on VSS and are held off.
-proc column_select {side} {
-    set nmos {}
-    set pmos {}
-    if {$side eq "data"} {
-        foreach column {3 2 1 0} {
-            lappend nmos [list MN$column nfet_01v8_lvt 0.42 0.15 BL$column CSEL$column GBL] \
-                         [list MD$column nfet_01v8     0.42 0.15 BL$column CSELB$column VSS] \
-                         [list MC$column nfet_01v8     0.42 0.15 BL$column CLAMPD       VSS]
-            lappend pmos [list MP$column pfet_01v8_lvt 0.42 0.35 BL$column CSELB$column GBL]
+        # shared sources, where either cell of the pair is present
+        foreach x $COLUMNS column {0 1 2 3 D} {
+            set any 0
+            foreach row [list [expr {2 * $pair}] [expr {2 * $pair + 1}]] {
+                if {$column eq "D" || (([lindex $words [expr {4 * $row + $column}]] >> $group) & 1) == 0} {
+                    set any 1
+                }
+            }
+            if {$any} {
+                rect ndiffusion [expr {$x - 0.21}] [expr {$yc - 0.125}] [expr {$x + 0.21}] [expr {$yc + 0.125}]
+                square ndiffc $x $yc 0.085
+            }
         }
-        return [list $nmos $pmos]
+        rect locali [expr {[lindex $COLUMNS 0] - 0.165}] [expr {$yc - 0.085}] [expr {$TAP_X + 0.165}] [expr {$yc + 0.085}]
+        square psubdiff $TAP_X $yc 0.21
+        square psubdiffcont $TAP_X $yc 0.085
+        mcon $TAP_X $yc
     }
-    lappend nmos {MN0 nfet_01v8_lvt 0.42 0.15 DBL CSELR  GBLR} \
-                 {MD0 nfet_01v8     0.42 0.15 DBL CSELBR VSS} \
-                 {MC0 nfet_01v8     0.42 0.15 DBL CLAMPD VSS}
-    lappend pmos {MP0 pfet_01v8_lvt 0.42 0.35 DBL CSELBR GBLR}
-    foreach column {1 2 3} {
-        lappend nmos [list MN$column nfet_01v8_lvt 0.42 0.15 VSS =left GBLR] \
-                     [list MD$column nfet_01v8     0.42 0.15 VSS VDDG   VSS] \
-                     [list MC$column nfet_01v8     0.42 0.15 VSS CLAMPD VSS]
-        lappend pmos [list MP$column pfet_01v8_lvt 0.42 0.35 VSS VDDG   GBLR]
+
+    # bit lines and the tap line in metal1, down to their straps
+    set first [expr {$top - 1.175 + 0.65}]
+    set land [expr {$bottom_diff - 0.45}]
+    foreach x [concat $COLUMNS $TAP_X] net {BL0 BL1 BL2 BL3 DBL VSS} {
+        rect metal1 [expr {$x - 0.115}] [expr {$first + 0.145}] [expr {$x + 0.115}] $land
+        via1 $x $land
+        via2 $x $land
+        landing $net pad $land
+        fix_strap $net $x
     }
-    return [list [mirror $nmos] [mirror $pmos]]
-}
-
-proc select_rows {top} {
-    lassign [column_select data]  data_n  data_p
-    lassign [column_select dummy] dummy_n dummy_p
-    set y [row n $top {CSEL0 CSEL1 CSEL2 CSEL3 CSELR CSELB0 CSELB1 CSELB2 CSELB3 CSELBR VDDG CLAMPD} \
-                      {BL0 BL1 BL2 BL3 DBL GBL GBLR} VSS {} $data_n $dummy_n]
-    return [row p $y {CSELB0 CSELB1 CSELB2 CSELB3 CSELBR VDDG} \
-                     {BL0 BL1 BL2 BL3 DBL GBL GBLR VSS} VDDG {} $data_p $dummy_p]
-}
-
-# -----------------------------------------------------------------------------
-# Share networks
-# -----------------------------------------------------------------------------
-
-# Returns the PMOS and NMOS of one side, from the axis outwards.
-proc share_network {side} {
-    lassign [expr {$side eq "data" ? {GBL CS0D} : {GBLR CS0R}}] gbl cs0
-    set pmos [list \
-        [list MPRE  pfet_01v8     1    0.15 $gbl PREB   VDDG] \
-        [list MSP   pfet_01v8_lvt 0.42 0.35 $cs0 SHAREB $gbl]]
-    set nmos [list \
-        [list MRST  nfet_01v8     0.84 0.15 $cs0 CS0RST VSS] \
-        [list MCHG  nfet_01v8     2    0.5  VDDG CS0PRE $cs0] \
-        [list MSN   nfet_01v8_lvt 0.42 0.15 $cs0 SHARE  $gbl] \
-        [list MCLMP nfet_01v8     0.42 0.15 $gbl CLAMPD VSS]]
-    if {$side eq "data"} {
-        return [list $pmos $nmos]
-    }
-    return [list [mirror $pmos] [mirror $nmos]]
-}
-
-# -----------------------------------------------------------------------------
-# Reference split
-# -----------------------------------------------------------------------------
-
-# The split switch, then CS1R's discharge and the tied-off copies of CS0R's
-# devices
-proc reference_split {} {
-    set pmos {
-        {MSPS  pfet_01v8_lvt 0.42 0.35 CS0R SPLITB CS1R}
-        {MDSP  pfet_01v8_lvt 0.42 0.35 CS1R VDDG   VSS}}
-    set nmos {
-        {MSNS  nfet_01v8_lvt 0.42 0.15 CS0R SPLIT  CS1R}
-        {MDIS  nfet_01v8     0.42 0.15 CS1R PRE    VSS}
-        {MDRST nfet_01v8     0.42 0.15 CS1R =right VSS}
-        {MDCHG nfet_01v8     2    0.5  CS1R =right VSS}
-        {MDSN  nfet_01v8_lvt 0.42 0.15 CS1R =right VSS}}
-    return [list $pmos $nmos]
-}
-
-# -----------------------------------------------------------------------------
-# Sense amplifier
-# -----------------------------------------------------------------------------
-
-# Returns the PMOS and NMOS cores and their left and right wings. The input
-# pair is ABBA. The replica gates sit in the wings beside the side they load.
-# A 1 um gap on each side of the cores carries the CS0 straps clear of the
-# output nodes.
-proc sense_amp {} {
-    # sizes, w l
-    lassign {5    0.15} wi lin
-    lassign {3    0.35} wt lt
-    lassign {2    0.15} wep lep
-    lassign {1    0.15} wen len
-    lassign {4    0.35} wcp lcp
-    lassign {2    0.3}  wcn lcn
-    lassign {0.42 0.15} wr lr
-
-    set core_p [list \
-        [list MINP1 pfet_01v8     $wi  $lin XP   GBL  TAIL] \
-        [list MINN1 pfet_01v8     $wi  $lin TAIL CS0R XN] \
-        [list MINN2 pfet_01v8     $wi  $lin XN   CS0R TAIL] \
-        [list MINP2 pfet_01v8     $wi  $lin TAIL GBL  XP]]
-    set left_p [list \
-        {space 1.0} \
-        [list MLPP  pfet_01v8_lvt $wcp $lcp OUTB OUT  XP] \
-        [list MT    pfet_01v8_lvt $wt  $lt  TAIL SAEB VDDG] \
-        [list MRD1  pfet_01v8     $wi  $lin VSS  CS0D VSS] \
-        [list MRD2  pfet_01v8     $wi  $lin VSS  CS0D VSS]]
-    set right_p [list \
-        {space 1.0} \
-        [list MLPN  pfet_01v8_lvt $wcp $lcp OUT  OUTB XN] \
-        [list MENP  pfet_01v8     $wep $lep SAEB SAE  VDDG] \
-        [list space [expr {$lt - $lep}]] \
-        [list MRG1  pfet_01v8     $wi  $lin VSS  GBLR VSS] \
-        [list MRG2  pfet_01v8     $wi  $lin VSS  GBLR VSS]]
-    set far_p [list \
-        [list MRR1  pfet_01v8     $wi  $lin VSS  CS1R VSS] \
-        [list MRR2  pfet_01v8     $wi  $lin VSS  CS1R VSS]]
-
-    set core_n [list \
-        [list MRXP  nfet_01v8     $wr  $lr  XP   SAEB VSS] \
-        [list MLNP  nfet_01v8     $wcn $lcn OUTB OUT  VSS] \
-        [list MLNN  nfet_01v8     $wcn $lcn VSS  OUTB OUT] \
-        [list MRXN  nfet_01v8     $wr  $lr  VSS  SAEB XN]]
-    set left_n [list \
-        {space 1.0} \
-        [list MROP  nfet_01v8     $wr  $lr  OUTB SAEB VSS] \
-        [list MENN  nfet_01v8     $wen $len SAEB SAE  VSS]]
-    set right_n [list \
-        {space 1.0} \
-        [list MRON  nfet_01v8     $wr  $lr  VSS  SAEB OUT] \
-        [list space [expr {$len + 1.08}]]]
-    return [list $core_p $left_p $right_p $far_p $core_n $left_n $right_n]
-}
-
-# Data side to the left of the sense amplifier, reference to the right
-proc read_path_rows {top} {
-    lassign [share_network data]      data_p  data_n
-    lassign [share_network reference] ref_p   ref_n
-    lassign [reference_split]         split_p split_n
-    lassign [sense_amp] core_p left_p right_p far_p core_n left_n right_n
-
-    set y [row p $top {GBL CS0R CS0D GBLR CS1R PREB SHAREB SPLITB VDDG SAE SAEB OUT OUTB} \
-                      {TAIL XP XN OUT OUTB SAEB VSS GBL CS0D GBLR CS0R CS1R} VDDG \
-                      $core_p [concat $left_p $data_p] [concat $right_p $ref_p $split_p $far_p]]
-    return [row n $y {SAEB OUT OUTB SAE CS0RST CS0PRE SHARE SPLIT PRE CLAMPD} \
-                     {XP XN OUT OUTB SAEB CS0D GBL CS0R GBLR CS1R VDDG} VSS \
-                     $core_n [concat $left_n $data_n] [concat $right_n $ref_n $split_n]]
-}
-
-# -----------------------------------------------------------------------------
-# Output latch
-# -----------------------------------------------------------------------------
-
-# The DOUT driver PMOS sit in their own n-well on VDD, right of the axis.
-proc output_latch {top} {
-    global XL XR
-    set latch_p {
-        {MQP1  pfet_01v8     0.84 0.15 VDDG OUTB   QM}
-        {MQP2  pfet_01v8     0.84 0.15 QM   QB     Q}
-        {MBP2  pfet_01v8     0.84 0.15 QB   Q      QBM}
-        {MBP1  pfet_01v8     0.84 0.15 QBM  OUT    VDDG}}
-    set driver_p {
-        {MDP1  pfet_01v8_hvt 2    0.15 VDD  CLAMPD DM}
-        {MDP2  pfet_01v8_hvt 2    0.15 DM   QB     DOUT}}
-    set latch_n {
-        {MQCLR nfet_01v8     0.42 0.15 VSS  CLAMPD Q}
-        {MQN1  nfet_01v8     0.42 0.15 Q    OUTB   VSS}
-        {MQN2  nfet_01v8     0.42 0.15 VSS  QB     Q}
-        {MBN1  nfet_01v8     0.42 0.15 QB   OUT    VSS}
-        {MBN2  nfet_01v8     0.42 0.15 VSS  Q      QB}
-        {MDN1  nfet_01v8     0.5  0.15 DOUT CLAMPD VSS}
-        {MDN2  nfet_01v8     0.5  0.15 VSS  QB     DOUT}}
-    set y [row p $top {OUTB QB Q OUT CLAMPD} {QM Q QBM QB DM DOUT} {VDDG VDD} \
-                      $latch_p {} $driver_p 5.0 \
-                      [list [list $XL 2.5 VDDG] [list 4.4 $XR VDD]]]
-    return [row n $y {CLAMPD OUTB QB OUT Q} {Q QB DOUT} VSS $latch_n {} {}]
+    return [expr {$land - 0.5}]
 }
 
 # -----------------------------------------------------------------------------
 # Capacitors
 # -----------------------------------------------------------------------------
 
-# Ccol and CS0 mirror about the axis, and CS1_r sits beside CS0_r in the same
-# orientation. A top plate leaves on metal4, upwards for Ccol and outwards for
-# the lower row, and drops to its strap, so that no capacitor strap runs
-# beside the sense amplifier's outputs. Every strap keeps 1.2 um from
-# the bottom plates (capm.2b), which join a metal3 bar on VSS.
+# The five MIM capacitors stack at the right edge beside the array and over
+# the top of the select row, each top plate leaving to the left on metal4 towards its strap. Their
+# bottom plates are one metal3 plate on VSS, which drops to a VSS rail
+# beneath it. Straps keep 1.34 um from capm (capm.11).
+set CAP_X    [expr {$XR - 2.83}]
+set CAP_NETS {GBL CS0D GBLR CS0R CS1R}
+
 proc capacitors {top} {
-    global XL
+    global CAP_X CAP_NETS landings
     set cap [kit_cell cap_mim_m3_1 w 3.5 l 3.5]
-    set upper [expr {$top - 3.75}]
-    set lower [expr {$upper - 5.1}]
-    foreach {net    x     y      flip strap_x  strap_y} [list \
-             GBL   -7.0  $upper 1    -6.25    [expr {$upper + 3.35}] \
-             GBLR   7.0  $upper 0     6.25    [expr {$upper + 3.35}] \
-             CS0D  -7.0  $lower 0    -11.1    $lower \
-             CS0R   7.0  $lower 1     11.1    $lower \
-             CS1R  15.4  $lower 1     19.5    $lower] {
-        if {$flip} {
-            put $cap $x $y h
-            set plate [expr {$x + 0.8}]
-        } else {
-            put $cap $x $y
-            set plate [expr {$x - 0.8}]
-        }
-        if {$strap_y == $y} {
-            rect metal4 $plate [expr {$y - 0.3}] [expr {$strap_x + ($x < $strap_x ? 0.3 : -0.3)}] [expr {$y + 0.3}]
-        } else {
-            rect metal4 [expr {$strap_x - 0.3}] [expr {$y + 1.0}] [expr {$strap_x + 0.3}] [expr {$strap_y + 0.3}]
-        }
-        via3 $strap_x $strap_y
-        landing $net plate $strap_x $strap_y
+    set y [expr {$top - 1.95}]
+    foreach net $CAP_NETS {
+        put $cap $CAP_X $y
+        landing $net lead $y
+        set y [expr {$y - 4.4}]
     }
-    foreach x {-7.0 7.0} {
-        rect metal3 [expr {$x - 2.68}] [expr {$lower + 1.9}] [expr {$x + 2.68}] [expr {$upper - 1.9}]
+    set bottom [expr {$y + 4.4 - 1.95}]
+    # the first VSS rail below the lowest capacitor
+    set rail_y {}
+    foreach point [lsort -real -decreasing -index 1 [lsearch -inline -index 0 -all $landings(VSS) rail]] {
+        if {[lindex $point 1] < $bottom - 0.3} {
+            set rail_y [lindex $point 1]
+            break
+        }
     }
-    set bar [expr {$lower - 1.95}]
-    rect metal3 [expr {$XL + 0.3}] [expr {$bar - 1.0}] 18.08 [expr {$bar + 0.05}]
-    landing VSS plate [expr {$XL + 0.5}] [expr {$bar - 0.5}]
+    rect metal3 [expr {$CAP_X - 2.68}] [expr {$rail_y - 0.2}] [expr {$CAP_X + 2.68}] $top
+    via1 $CAP_X $rail_y
+    via2 $CAP_X $rail_y
+    return [list [expr {$rail_y - 0.2}] $top]
+}
+
+# -----------------------------------------------------------------------------
+# Straps
+# -----------------------------------------------------------------------------
+
+# Each net with more than one track or landing gets one metal3 strap, at a
+# fixed x or at the first free slot of the strap grid. Slots left of the
+# capacitors' keep-out are closed over their height.
+proc fix_strap {net x} {
+    global fixed
+    set fixed($net) $x
+}
+
+proc strap_span {net} {
+    global tracks landings
+    set ys {}
+    foreach key [array names tracks $net,*] {
+        lappend ys [lindex [split $key ,] 1]
+    }
+    if {[info exists landings($net)]} {
+        foreach point $landings($net) {
+            lappend ys [lindex $point 1]
+        }
+    }
+    return [lsort -real $ys]
+}
+
+proc slot_allowed {net x y1 y2} {
+    global landings keep_out used
+    if {$x > [lindex $keep_out 0] && $y2 > [lindex $keep_out 1] && $y1 < [lindex $keep_out 2]} {
+        return 0
+    }
+    if {[info exists landings($net)]} {
+        foreach point $landings($net) {
+            lassign $point kind y a b
+            if {$kind eq "rail" && ($x < $a || $x > $b)} {
+                return 0
+            }
+        }
+    }
+    foreach other [array names used] {
+        lassign $used($other) ox oy1 oy2
+        if {abs($ox - $x) < 0.75 && $y1 < $oy2 + 0.8 && $y2 > $oy1 - 0.8} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc place_straps {} {
+    global tracks landings fixed used XL XR
+    set nets {}
+    foreach key [array names tracks] {
+        lappend nets [lindex [split $key ,] 0]
+    }
+    set nets [lsort -unique [concat $nets [array names landings]]]
+    set order {}
+    foreach net $nets {
+        set ys [strap_span $net]
+        if {[llength $ys] < 2} {
+            continue
+        }
+        lappend order [list $net [expr {[info exists fixed($net)] ? 1e6 : [lindex $ys end] - [lindex $ys 0]}]]
+    }
+    foreach item [lsort -real -decreasing -index 1 $order] {
+        set net [lindex $item 0]
+        set ys [strap_span $net]
+        set y1 [lindex $ys 0]
+        set y2 [lindex $ys end]
+        if {[info exists fixed($net)]} {
+            set x $fixed($net)
+        } else {
+            set x {}
+            for {set s [expr {$XL + 0.5}]} {$s < $XR - 0.45} {set s [expr {$s + 0.8}]} {
+                if {[slot_allowed $net $s $y1 $y2]} {
+                    set x $s
+                    break
+                }
+            }
+            if {$x eq {}} {
+                foreach o [array names used] { puts "USED $o $used($o)" }
+                error "no strap slot for $net over $y1 .. $y2"
+            }
+        }
+        set used($net) [list $x $y1 $y2]
+        strap $net $x
+    }
+}
+
+# A strap joins every track, rail, pad and lead of its net at one x.
+proc strap {net x} {
+    global tracks landings CAP_X
+    set ys {}
+    foreach key [array names tracks $net,*] {
+        set y [lindex [split $key ,] 1]
+        track $net $y $x
+        via2 $x $y
+        lappend ys $y
+    }
+    foreach point [expr {[info exists landings($net)] ? $landings($net) : {}}] {
+        lassign $point kind y
+        switch $kind {
+            rail {
+                rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+                rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+                via2 $x $y
+            }
+            lead {
+                rect metal4 [expr {$CAP_X - 1.5}] [expr {$y - 0.3}] [expr {$x - 0.3}] [expr {$y + 0.3}]
+                via3 $x $y
+            }
+        }
+        lappend ys $y
+    }
+    set ys [lsort -real $ys]
+    rect metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
+    tag $net metal3 $x [lindex $ys end]
 }
 
 # -----------------------------------------------------------------------------
 # Assembly
 # -----------------------------------------------------------------------------
 
-load group_slice_g0
+load $top_cell
 set words [read_contents $contents]
+set DEVICES [concat $SELECT $SHARE $SENSE_AMP $OUTPUT_LATCH]
 
-set y [array_block    0.0                 $words]
-set y [select_rows    [expr {$y - 0.35}]]
-set y [read_path_rows [expr {$y - 0.35}]]
-set y [output_latch   [expr {$y - 0.35}]]
-capacitors            [expr {$y - 0.5}]
-
-# straps, the supplies and repeated phase lines at the left edge
-foreach {net    x      label} {
-         VSS    -18.5  1
-         VDDG   -17.7  1
-         SAE    -16.9  0
-         CLAMPD -15.3  0
-         CSELB0 -14.5  0
-         CSELB1  13.0  0
-         CSELB2  13.8  0
-         CSELB3  14.6  0
-         CSELBR  15.4  0
-         BL0    -13.38 1
-         BL1    -11.63 1
-         BL2    -9.88  1
-         BL3    -8.13  1
-         DBL     8.13  1
-         GBL    -6.25  1
-         CS0D   -11.1  1
-         GBLR    6.25  1
-         CS0R    11.1  1
-         CS1R    19.5  1
-         XP     -4.5   0
-         XN      4.5   0
-         OUTB   -1.23  1
-         OUT     1.23  1
-         SAEB    0.0   0
-         Q      -4.5   0
-         QB      4.5   0
-         DOUT    0.0   1} {
-    strap $net $x $label
+set y [array_block 0.0 $words $group]
+set cap_top -0.3
+set previous n
+foreach spec $ROWS {
+    lassign $spec tag kind rails
+    set y [row $tag $kind $rails [expr {$y - 0.35}] [expr {$kind eq "p" && $previous eq "p"}]]
+    set previous $kind
+    puts "ROW $tag ends at $y"
 }
+set bottom $y
+
+# the capacitors over the rows below the array
+lassign [capacitors $cap_top] cap_y1 cap_y2
+set keep_out [list [expr {$CAP_X - 4.02}] [expr {$cap_y1 - 1.6}] [expr {$cap_y2 + 1.6}]]
+
+place_straps
 draw_tracks
-tag VDD metal1 [expr {$XR - 0.5}] [lindex [lsearch -inline -index 0 $landings(VDD) rail] 2]
+foreach point $landings(VDD) {
+    lassign $point kind y a b
+    tag VDD metal1 [expr {($a + $b) / 2.0}] $y
+}
+tag VDDG metal3 [lindex $used(VDDG) 0] [lindex $used(VDDG) 2]
+
+# outline, the same for every group
+set bottom [expr {floor($bottom * 10) / 10.0}]
+property FIXED_BBOX "[expr {round($XL * 200)}] [expr {round($bottom * 200)}] [expr {round($XR * 200)}] 0"
 
 select top cell
+puts "OUTLINE $XL $bottom $XR 0.0"
 gds write $output
 quit -noprompt

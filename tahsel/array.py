@@ -33,7 +33,7 @@ WIRE_LOADS = (
     + [("GBL", "25f"), ("GBLR", "26f"), ("DBL", "15f"), ("CS0D", "14f"), ("CS0R", "18f"), ("CS1R", "18f"),
        ("OUT", "15f"), ("OUTB", "15f"), ("DOUT", "5f")]
 )
-DRAWN_GROUPS = (0,)
+DRAWN_GROUPS = (0, 1, 2, 3)
 
 WORD_LINES = " ".join(f"WL{row}" for row in range(ROWS))
 PHASES = ("PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3 "

@@ -175,7 +175,7 @@ Table 3 lists the project's folders.
 | Path | Contents |
 |---|---|
 | `netlist/` | one SPICE subcircuit a block; `array_slice_gN` and `group_slice_gN` are written by `tahsel/array.py` from the contents file; `group_load` stands for groups 1 to 3 in the column bench; `fullswing_*` is the full-swing read of the energy comparison |
-| `layout/group_slice_g0.tcl` | Magic script that draws group 0 from the kit's device generators |
+| `layout/group_slice.tcl` | Magic script that draws any group strip (GROUP=0..3) from the kit's device generators |
 | `rtl/tahsel_sequencer.sv` | wake and read sequencer, run in ngspice through d_cosim and taken through the flow |
 | `model/` | real-number SystemVerilog model of the read path and its drivers |
 | `logic/` | Icarus testbenches of the sequencer around the model, and its reset test |
