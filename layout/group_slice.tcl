@@ -703,7 +703,10 @@ tag VDDG metal3 [lindex $used(VDDG) 0] [lindex $used(VDDG) 2]
 
 # outline, the same for every group
 set bottom [expr {floor($bottom * 10) / 10.0}]
-property FIXED_BBOX "[expr {round($XL * 200)}] [expr {round($bottom * 200)}] [expr {round($XR * 200)}] 0"
+# FIXED_BBOX takes half the units that box values gives here (checked on the
+# GDS: the boundary layer 235/4 must read XL, bottom, XR and 0 um)
+box ${XL}um ${bottom}um ${XR}um 0um
+property FIXED_BBOX [lmap v [box values] {expr {$v / 2}}]
 
 select top cell
 puts "OUTLINE $XL $bottom $XR 0.0"
