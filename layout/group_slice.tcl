@@ -18,8 +18,9 @@ set output   build/gds/$top_cell.gds
 # it, and metal1 joins each device to the tracks of its row. The capacitors
 # sit on metal3/capm over the lower rows, left of the straps.
 
-set XL     -7.0
-set XR      12.0
+set XL     -6.0
+set XR      7.6
+set PITCH   0.44   ;# metal2 track pitch in a row
 set PHASES {PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
             CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD}
 
@@ -57,7 +58,6 @@ set SELECT {
     {selr_n RMN2  nfet_01v8_lvt 0.42 0.15 VSS  =left  GBLR}
     {selr_n RMN3  nfet_01v8_lvt 0.42 0.15 GBLR =right VSS}
     {selr_n RMD3  nfet_01v8     0.42 0.15 VSS  VDDG   VSS}
-    {clamp  MCLMP nfet_01v8     0.42 0.15 GBL  CLAMPD VSS}
     {clamp  MC0   nfet_01v8     0.42 0.15 VSS  CLAMPD BL0}
     {clamp  MC1   nfet_01v8     0.42 0.15 BL1  CLAMPD VSS}
     {clamp  MC2   nfet_01v8     0.42 0.15 VSS  CLAMPD BL2}
@@ -66,7 +66,6 @@ set SELECT {
     {clamp  RMC1  nfet_01v8     0.42 0.15 VSS  CLAMPD VSS}
     {clamp  RMC2  nfet_01v8     0.42 0.15 VSS  CLAMPD VSS}
     {clamp  RMC3  nfet_01v8     0.42 0.15 VSS  CLAMPD VSS}
-    {clamp  RMCLMP nfet_01v8    0.42 0.15 VSS  CLAMPD GBLR}
 }
 
 # share_network twice, mirrored about the axis, and the reference split
@@ -85,9 +84,11 @@ set SHARE {
     {share_p RMSP  pfet_01v8_lvt 0.42 0.35 CS0R SHAREB GBLR}
     {share_p RMPRE pfet_01v8     1    0.15 GBLR PREB   VDDG}
     {share_p MDSP  pfet_01v8_lvt 0.42 0.35 VSS  VDDG   CS1R}
-    {sa_n    MDRST nfet_01v8     0.42 0.15 CS1R =right VSS}
-    {sa_n    MDCHG nfet_01v8     2    0.5  CS1R =right VSS}
-    {sa_n    MDSN  nfet_01v8_lvt 0.42 0.15 CS1R =right VSS}
+    {cs1_n   MCLMP nfet_01v8     0.42 0.15 GBL  CLAMPD VSS}
+    {cs1_n   MDRST nfet_01v8     0.42 0.15 CS1R =right VSS}
+    {cs1_n   MDCHG nfet_01v8     2    0.5  CS1R =right VSS}
+    {cs1_n   MDSN  nfet_01v8_lvt 0.42 0.15 CS1R =right VSS}
+    {cs1_n   RMCLMP nfet_01v8    0.42 0.15 VSS  CLAMPD GBLR}
 }
 
 # sense_amp.spice. The input pair is ABBA between two dummies (all on VDDG,
@@ -147,6 +148,7 @@ set ROWS {
     {sa_p    p VDDG}
     {sa_rep  p VDDG}
     {sa_n    n VSS}
+    {cs1_n   n VSS}
     {latch_p p {VDDG VDD}}
     {latch_n n VSS}
 }
@@ -291,7 +293,7 @@ proc draw_tracks {} {
             set x1 [expr {[lindex $xs 0] - 0.25}]
             set x2 [expr {[lindex $xs end] + 0.25}]
         }
-        rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+        rect metal2 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
     }
 }
 
@@ -303,7 +305,7 @@ proc draw_tracks {} {
 # diffusions bottom-aligned, with the gate tracks above, the source and drain
 # tracks below and the tap rail at the bottom. Returns the next row's top.
 proc row {tag kind rails top joined_well} {
-    global XL XR DEVICES
+    global XL XR DEVICES PITCH
 
     set devices {}
     foreach device $DEVICES {
@@ -336,10 +338,10 @@ proc row {tag kind rails top joined_well} {
     if {$width > $XR - $XL - 0.6} {
         error "row $tag is $width um wide"
     }
-    set lowest_gate [expr {$top - 0.3 - 0.5 * max([llength $gate_nets] - 1, 0)}]
+    set lowest_gate [expr {$top - 0.3 - $PITCH * max([llength $gate_nets] - 1, 0)}]
     set yb [expr {$lowest_gate - 0.4 - $high}]
     set np [llength $pad_nets]
-    set rail_y [expr {$np > 0 ? $yb - 0.45 - 0.5 * ($np - 1) - 0.6 : $yb - 0.5}]
+    set rail_y [expr {$np > 0 ? $yb - 0.45 - $PITCH * ($np - 1) - 0.6 : $yb - 0.5}]
 
     # wells: consecutive devices on one well net share a well and its rail
     set wells {}
@@ -369,7 +371,7 @@ proc row {tag kind rails top joined_well} {
         if {$gate eq "=left" || $gate eq "=right"} {
             tie $x [expr {$gate eq "=left" ? -1 : 1}] $px [expr {$yb + $w}] $top_pad
         } else {
-            set y [expr {$top - 0.3 - 0.5 * [lsearch -exact $gate_nets $gate]}]
+            set y [expr {$top - 0.3 - $PITCH * [lsearch -exact $gate_nets $gate]}]
             rect metal1 [expr {$x - 0.13}] [expr {$top_pad - 0.1}] [expr {$x + 0.13}] $y
             via1 $x $y
             track $gate $y $x
@@ -382,7 +384,7 @@ proc row {tag kind rails top joined_well} {
                 rect metal1 [expr {$pad - 0.13}] $rail_y [expr {$pad + 0.13}] [expr {$yb + 0.1}]
                 continue
             }
-            set y [expr {$yb - 0.45 - 0.5 * [lsearch -exact $pad_nets $net]}]
+            set y [expr {$yb - 0.45 - $PITCH * [lsearch -exact $pad_nets $net]}]
             rect metal1 [expr {$pad - 0.13}] $y [expr {$pad + 0.13}] [expr {$yb + 0.1}]
             via1 $pad $y
             track $net $y $pad
@@ -434,8 +436,8 @@ proc read_contents {path} {
 # keeps its drain contact on a 0.45 um square pw2nd diode and leaves the gap.
 # The dummy column has an off cell (gate on VSS) in each pair's upper row and
 # an absent one in the lower. The source contacts join a tap at the right.
-set COLUMNS {-4.9 -3.3 -1.7 -0.1 1.5}
-set TAP_X   3.1
+set COLUMNS [lmap dx {2.1 3.7 5.3 6.9 8.5} {expr {$XL + $dx}}]
+set TAP_X   [expr {$XL + 10.1}]
 set PAIR    2.02
 
 proc array_block {top words group} {
@@ -521,35 +523,55 @@ proc array_block {top words group} {
 # Capacitors
 # -----------------------------------------------------------------------------
 
-# The five MIM capacitors stack at the right edge beside the array and over
-# the top of the select row, each top plate leaving to the left on metal4 towards its strap. Their
-# bottom plates are one metal3 plate on VSS, which drops to a VSS rail
-# beneath it. Straps keep 1.34 um from capm (capm.11).
-set CAP_X    [expr {$XR - 2.83}]
-set CAP_NETS {GBL CS0D GBLR CS0R CS1R}
+# The five MIM capacitors lie over the array, which has no metal3: two
+# columns, GBL and GBLR on top, then CS0D and CS0R, then CS1R. Their bottom
+# plates are one metal3 plate on VSS that reaches down to the tap line's
+# landing. Each top plate leaves on metal4, outwards to a channel at the strip
+# edge or straight down, and runs down over the rows to the top of its strap,
+# which starts at its net's highest track: so no capacitor strap runs beside
+# the bit lines. Each entry: {net column row lead_x} with lead_x from XL.
+set CAP_LEFT  [expr {$XL + 4.1}]
+set CAP_RIGHT [expr {$XL + 8.0}]
+set CAPS {
+    {GBL  left  0 0.45}
+    {GBLR right 0 10.9}
+    {CS0D left  1 1.25}
+    {CS0R right 1 9.3}
+    {CS1R left  2 2.9}
+}
 
-proc capacitors {top} {
-    global CAP_X CAP_NETS landings
+proc capacitors {} {
+    global CAPS CAP_LEFT CAP_RIGHT XL TAP_X tracks landings
     set cap [kit_cell cap_mim_m3_1 w 3.5 l 3.5]
-    set y [expr {$top - 1.95}]
-    foreach net $CAP_NETS {
-        put $cap $CAP_X $y
-        landing $net lead $y
-        set y [expr {$y - 4.4}]
-    }
-    set bottom [expr {$y + 4.4 - 1.95}]
-    # the first VSS rail below the lowest capacitor
-    set rail_y {}
-    foreach point [lsort -real -decreasing -index 1 [lsearch -inline -index 0 -all $landings(VSS) rail]] {
-        if {[lindex $point 1] < $bottom - 0.3} {
-            set rail_y [lindex $point 1]
-            break
+    set bottom 0
+    foreach entry $CAPS {
+        lassign $entry net column level dx
+        set y [expr {-0.3 - 1.95 - 4.4 * $level}]
+        set bottom [expr {min($bottom, $y - 1.95)}]
+        set x [expr {$XL + $dx}]
+        # the top plate is the left part of the cell, or the right when flipped
+        if {$column eq "left"} {
+            set cx $CAP_LEFT
+            put $cap $cx $y
+            set plate [expr {$cx - 1.0}]
+        } else {
+            set cx $CAP_RIGHT
+            put $cap $cx $y h
+            set plate [expr {$cx + 1.0}]
         }
+        # down to the net's highest track
+        set top_track -1e9
+        foreach key [array names tracks $net,*] {
+            set top_track [expr {max($top_track, [lindex [split $key ,] 1])}]
+        }
+        rect metal4 $plate [expr {$y - 0.3}] [expr {$x + ($x < $plate ? -0.15 : 0.15)}] [expr {$y + 0.3}]
+        rect metal4 [expr {$x - 0.15}] [expr {$y + 0.3}] [expr {$x + 0.15}] $top_track
+        landing $net lead $top_track
+        fix_strap $net $x
     }
-    rect metal3 [expr {$CAP_X - 2.68}] [expr {$rail_y - 0.2}] [expr {$CAP_X + 2.68}] $top
-    via1 $CAP_X $rail_y
-    via2 $CAP_X $rail_y
-    return [list [expr {$rail_y - 0.2}] $top]
+    rect metal3 [expr {$CAP_LEFT - 2.68}] $bottom [expr {$CAP_RIGHT + 2.68}] -0.3
+    set land [lindex [lsearch -inline -index 0 $landings(VSS) pad] 1]
+    rect metal3 [expr {$TAP_X - 0.2}] $land [expr {$TAP_X + 0.2}] $bottom
 }
 
 # -----------------------------------------------------------------------------
@@ -579,10 +601,7 @@ proc strap_span {net} {
 }
 
 proc slot_allowed {net x y1 y2} {
-    global landings keep_out used
-    if {$x > [lindex $keep_out 0] && $y2 > [lindex $keep_out 1] && $y1 < [lindex $keep_out 2]} {
-        return 0
-    }
+    global landings used
     if {[info exists landings($net)]} {
         foreach point $landings($net) {
             lassign $point kind y a b
@@ -624,7 +643,7 @@ proc place_straps {} {
             set x $fixed($net)
         } else {
             set x {}
-            for {set s [expr {$XL + 0.5}]} {$s < $XR - 0.45} {set s [expr {$s + 0.8}]} {
+            for {set s [expr {$XL + 0.5}]} {$s < $XR - 0.45} {set s [expr {$s + 0.1}]} {
                 if {[slot_allowed $net $s $y1 $y2]} {
                     set x $s
                     break
@@ -636,13 +655,14 @@ proc place_straps {} {
             }
         }
         set used($net) [list $x $y1 $y2]
+
         strap $net $x
     }
 }
 
 # A strap joins every track, rail, pad and lead of its net at one x.
 proc strap {net x} {
-    global tracks landings CAP_X
+    global tracks landings
     set ys {}
     foreach key [array names tracks $net,*] {
         set y [lindex [split $key ,] 1]
@@ -659,7 +679,6 @@ proc strap {net x} {
                 via2 $x $y
             }
             lead {
-                rect metal4 [expr {$CAP_X - 1.5}] [expr {$y - 0.3}] [expr {$x - 0.3}] [expr {$y + 0.3}]
                 via3 $x $y
             }
         }
@@ -679,7 +698,6 @@ set words [read_contents $contents]
 set DEVICES [concat $SELECT $SHARE $SENSE_AMP $OUTPUT_LATCH]
 
 set y [array_block 0.0 $words $group]
-set cap_top -0.3
 set previous n
 foreach spec $ROWS {
     lassign $spec tag kind rails
@@ -689,10 +707,7 @@ foreach spec $ROWS {
 }
 set bottom $y
 
-# the capacitors over the rows below the array
-lassign [capacitors $cap_top] cap_y1 cap_y2
-set keep_out [list [expr {$CAP_X - 4.02}] [expr {$cap_y1 - 1.6}] [expr {$cap_y2 + 1.6}]]
-
+capacitors
 place_straps
 draw_tracks
 foreach point $landings(VDD) {
