@@ -266,12 +266,22 @@ proc landing {net kind y {x1 {}} {x2 {}}} {
     lappend landings($net) [list $kind $y $x1 $x2]
 }
 
+# An n row's rail is metal1 with one small substrate tap at its middle: the
+# taps keep the latch-up spacing (15 um), and their area stays small, since
+# the extraction gives a node's p-type tap area to one PMOS on that node
+# (review finding G14: 339.5 um2 on a replica gate with a tap rail a row).
 proc rail {kind net y x1 x2} {
     if {$kind eq "n"} {
-        lassign {psubdiff psubdiffcont} diff cont
-    } else {
-        lassign {nsubdiff nsubdiffcont} diff cont
+        set xm [expr {($x1 + $x2) / 2.0}]
+        rect psubdiff [expr {$xm - 0.21}] [expr {$y - 0.205}] [expr {$xm + 0.21}] [expr {$y + 0.205}]
+        rect locali [expr {$xm - 0.165}] [expr {$y - 0.085}] [expr {$xm + 0.165}] [expr {$y + 0.085}]
+        square psubdiffcont $xm $y 0.085
+        rect metal1  [expr {$x1 + 0.34}] [expr {$y - 0.145}] [expr {$x2 - 0.34}] [expr {$y + 0.145}]
+        rect mcon    [expr {$xm - 0.085}] [expr {$y - 0.085}] [expr {$xm + 0.085}] [expr {$y + 0.085}]
+        landing $net rail $y [expr {$x1 + 0.6}] [expr {$x2 - 0.6}]
+        return
     }
+    lassign {nsubdiff nsubdiffcont} diff cont
     rect $diff   [expr {$x1 + 0.2}]  [expr {$y - 0.205}] [expr {$x2 - 0.2}]  [expr {$y + 0.205}]
     rect locali  [expr {$x1 + 0.32}] [expr {$y - 0.085}] [expr {$x2 - 0.32}] [expr {$y + 0.085}]
     rect $cont   [expr {$x1 + 0.4}]  [expr {$y - 0.085}] [expr {$x2 - 0.4}]  [expr {$y + 0.085}]
@@ -501,8 +511,10 @@ proc array_block {top words group} {
             }
         }
         rect locali [expr {[lindex $COLUMNS 0] - 0.165}] [expr {$yc - 0.085}] [expr {$TAP_X + 0.165}] [expr {$yc + 0.085}]
-        square psubdiff $TAP_X $yc 0.21
-        square psubdiffcont $TAP_X $yc 0.085
+        if {$pair % 2 == 0} {
+            square psubdiff $TAP_X $yc 0.21
+            square psubdiffcont $TAP_X $yc 0.085
+        }
         mcon $TAP_X $yc
     }
 
