@@ -19,7 +19,7 @@ set output   build/gds/$top_cell.gds
 # sit on metal3/capm over the lower rows, left of the straps.
 
 set XL     -6.0
-set XR      7.6
+set XR      5.7
 set PITCH   0.44   ;# metal2 track pitch in a row
 set PHASES {PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
             CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD}
@@ -139,10 +139,10 @@ set OUTPUT_LATCH {
 
 # Rows from the array down: {row kind rails}
 set ROWS {
-    {clamp   n VSS}
-    {selr_n  n VSS}
     {sel_n   n VSS}
     {sel_p   p VDDG}
+    {clamp   n VSS}
+    {selr_n  n VSS}
     {share_n n VSS}
     {share_p p VDDG}
     {sa_p    p VDDG}
