@@ -351,7 +351,7 @@ proc row {tag kind rails top joined_well} {
     set lowest_gate [expr {$top - 0.3 - $PITCH * max([llength $gate_nets] - 1, 0)}]
     set yb [expr {$lowest_gate - 0.4 - $high}]
     set np [llength $pad_nets]
-    set rail_y [expr {$np > 0 ? $yb - 0.45 - $PITCH * ($np - 1) - 0.6 : $yb - 0.5}]
+    set rail_y [expr {$np > 0 ? $yb - 0.45 - $PITCH * ($np - 1) - 0.5 : $yb - 0.5}]
 
     # wells: consecutive devices on one well net share a well and its rail
     set wells {}
@@ -413,7 +413,7 @@ proc row {tag kind rails top joined_well} {
             rect nwell $left [expr {$rail_y - 0.45}] $right $well_top
         }
     }
-    return [expr {$rail_y - ($kind eq "p" ? 0.5 : 0.3)}]
+    return $rail_y
 }
 
 # -----------------------------------------------------------------------------
@@ -713,7 +713,7 @@ set y [array_block 0.0 $words $group]
 set previous n
 foreach spec $ROWS {
     lassign $spec tag kind rails
-    set y [row $tag $kind $rails [expr {$y - 0.35}] [expr {$kind eq "p" && $previous eq "p"}]]
+    set y [row $tag $kind $rails [expr {$y - 0.2}] [expr {$kind eq "p" && $previous eq "p"}]]
     set previous $kind
     puts "ROW $tag ends at $y"
 }
