@@ -585,13 +585,15 @@ mostly its reads at tt and its standby current at fast.
 7. Area
 =======
 
-Group 0 measures 39 um by 116 um (4521 um2, the LVS area figure of
-``signoff/group_slice_g0.toml``). It holds the 64 cells of one group, the
-dummy column, the column selects, the share network, the five MIM
-capacitors, the sense amplifier with its replica gates and the output latch.
-The layout is shown below. The whole macro, with four groups, the decoder,
-the phase generator, the header and the sequencer, is estimated at about
-0.022 mm2, since only group 0 is drawn.
+Each group is a strip 11.7 um wide and 102 um tall (1196.6 um2, the LVS
+area figure of ``signoff/group_slice_g0.toml`` .. ``g3.toml``), drawn by
+``layout/group_slice.tcl`` with one outline and the same pin heights for
+every group, so that four strips abut. A strip holds the 64 cells of one
+group with the dummy column, the five MIM capacitors over the array, then
+the column selects, the share network and reference, the sense amplifier
+with its replica gates and the output latch. Group 0 is shown below. The
+decoder, the phase generator, the header and the sequencer are not drawn
+yet.
 
 .. image:: group_slice_g0_layout.png
    :width: 40%

@@ -183,7 +183,7 @@ Table 3 lists the project's folders.
 | `benches/` | ngspice decks; the `*_stimulus.spice` files are written by `tahsel/stimulus.py` |
 | `tahsel/` | contents reader, netlist and stimulus generators, measurements, the model and logic benches, the flow's figures and the gate netlist converter |
 | `tests/` | pytest tests; `tests/cases/` holds the contents file and test inputs; `tests/faults/` holds the planted faults |
-| `signoff/` | sign-off configurations of the macro (kind models) and of the drawn group 0 (kind analog), the specification's limits and the pending list |
+| `signoff/` | sign-off configurations of the macro (kind models) and of the four drawn group strips (kind analog, their shared part in `signoff/common/group_slice.toml`), the specification's limits and the pending list |
 | `mk/` | make targets of the model, the logic and the energy benches |
 | `crossings/` | configuration of the corner crossings, run outside CI |
 | `doc/` | datasheet, design review findings, design notes, crossings, and the plots with their scripts |
