@@ -13,10 +13,11 @@ if {![regexp {^[0-3]$} $group]} {
 set top_cell group_slice_g$group
 set output   build/gds/$top_cell.gds
 
-# Sizes are in um, x = 0 is the strip's axis. Metal2 runs across the strip
-# (word lines, phase lines and each row's own tracks), metal3 straps run down
-# it, and metal1 joins each device to the tracks of its row. The capacitors
-# sit on metal3/capm over the lower rows, left of the straps.
+# Sizes are in um; the strip runs from XL to XR and from 0 down. Metal2 runs
+# across the strip (word lines, phase lines and each row's own tracks),
+# metal3 straps run down it, and metal1 joins each device to the tracks of
+# its row. The capacitors sit on metal3/capm over the array, which uses
+# poly, local interconnect, metal1 and metal2 only.
 
 set XL     -6.0
 set XR      5.7
@@ -135,6 +136,13 @@ set OUTPUT_LATCH {
     {latch_n MBN2  nfet_01v8     0.42 0.15 VSS  Q      QB}
     {latch_n MDN1  nfet_01v8     0.5  0.15 DOUT CLAMPD VSS}
     {latch_n MDN2  nfet_01v8     0.5  0.15 VSS  QB     DOUT}
+}
+
+# Pad tracks of a row in this order where given (otherwise as they come):
+# GBL keeps clear of the bit-line tracks, behind a VSS track in sel_p.
+array set PAD_ORDER {
+    sel_n {BL0 BL1 BL2 BL3 GBL}
+    sel_p {GBL VSS BL0 BL1 BL2 BL3 DBL GBLR}
 }
 
 # Rows from the array down: {row kind rails}
@@ -267,9 +275,11 @@ proc landing {net kind y {x1 {}} {x2 {}}} {
 }
 
 # An n row's rail is metal1 with one small substrate tap at its middle: the
-# taps keep the latch-up spacing (15 um), and their area stays small, since
-# the extraction gives a node's p-type tap area to one PMOS on that node
-# (review finding G14: 339.5 um2 on a replica gate with a tap rail a row).
+# taps keep the latch-up spacing (15 um), and their area stays small. Magic
+# merges the source and drain of a PMOS that has both on VSS (the replica
+# gates) into one terminal, and ext2spice then gives the other terminal the
+# whole p-type area of VSS, taps included (review finding G14: 339.5 um2
+# with a tap rail a row).
 proc rail {kind net y x1 x2} {
     if {$kind eq "n"} {
         set xm [expr {($x1 + $x2) / 2.0}]
@@ -315,7 +325,7 @@ proc draw_tracks {} {
 # diffusions bottom-aligned, with the gate tracks above, the source and drain
 # tracks below and the tap rail at the bottom. Returns the next row's top.
 proc row {tag kind rails top joined_well} {
-    global XL XR DEVICES PITCH
+    global XL XR DEVICES PITCH PAD_ORDER
 
     set devices {}
     foreach device $DEVICES {
@@ -344,6 +354,12 @@ proc row {tag kind rails top joined_well} {
                 lappend pad_nets $net
             }
         }
+    }
+    if {[info exists PAD_ORDER($tag)]} {
+        if {[lsort $PAD_ORDER($tag)] ne [lsort $pad_nets]} {
+            error "row $tag: pad order $PAD_ORDER($tag) against $pad_nets"
+        }
+        set pad_nets $PAD_ORDER($tag)
     }
     if {$width > $XR - $XL - 0.6} {
         error "row $tag is $width um wide"
