@@ -14,13 +14,16 @@ from .contents import GROUPS, ROWS, ContentsError, cell, read_contents
 
 RULE = "* " + "-" * 77
 
-# Cell geometry, um, as drawn by the kit's generators: a minimum nfet_01v8
-# with its own source and drain, and for an absent cell the smallest
-# pw2nd diode the generator draws (0.45 um square).
+# Cell geometry, um, as layout/group_slice.tcl draws it and Magic extracts
+# it: a minimum nfet_01v8 whose drain (0.42 x 0.445 um) sits where an absent
+# cell keeps a 0.45 um square pw2nd diode, and whose source is half of the
+# contact it shares with the mirrored cell of its row pair.
 CELL_W = 0.42
 CELL_L = 0.15
-DRAIN_AREA = 0.1218
-DRAIN_PERIMETER = 1.42
+DRAIN_AREA = 0.1869
+DRAIN_PERIMETER = 1.73
+SOURCE_AREA = 0.084
+SOURCE_PERIMETER = 0.82
 DIODE_AREA = 0.2025
 DIODE_PERIMETER = 1.8
 
@@ -56,8 +59,8 @@ def array_slice(words, group, source):
                              f"area={DIODE_AREA} perim={DIODE_PERIMETER}")
             else:
                 lines.append(f"XM{row}_{column} BL{column} WL{row} VSS VSS sky130_fd_pr__nfet_01v8 "
-                             f"w={CELL_W} l={CELL_L} ad={DRAIN_AREA} as={DRAIN_AREA} "
-                             f"pd={DRAIN_PERIMETER} ps={DRAIN_PERIMETER}")
+                             f"w={CELL_W} l={CELL_L} ad={DRAIN_AREA} as={SOURCE_AREA} "
+                             f"pd={DRAIN_PERIMETER} ps={SOURCE_PERIMETER}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
