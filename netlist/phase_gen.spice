@@ -220,7 +220,8 @@ XMWOP   WLEN             wlen_b         VDDG             VDDG sky130_fd_pr__pfet
 * Distribution wire estimates
 * -----------------------------------------------------------------------------
 
-* lines across the four groups, about 130 um of metal each
+* run from phase_gen up to the strips, about 130 um of metal a line; the
+* wire across each strip comes with its extraction
 CwirePREB    PREB    VSS 20f
 CwireCS0RST  CS0RST  VSS 20f
 CwireCS0PRE  CS0PRE  VSS 20f
