@@ -92,26 +92,29 @@ set SHARE {
     {cs1_n   RMCLMP nfet_01v8    0.42 0.15 VSS  CLAMPD GBLR}
 }
 
-# sense_amp.spice. The input pair is ABBA between two dummies (all on VDDG,
-# dropped by LVS); the replica gates have a row of their own.
+# sense_amp.spice. Every pair, replica and tail device has two or more
+# fingers, one table entry listing its pads from the left ({TAIL XP} GBL TAIL
+# draws TAIL, XP, TAIL). The input pair is ABBA between two dummies (on VDDG,
+# dropped by LVS); the replica gates of the data side (CS0D) sit on the left
+# and those of the reference side (GBLR, CS1R) on the right.
 set SENSE_AMP {
-    {sa_p   MLPP  pfet_01v8_lvt 4    0.35 OUTB OUT   XP}
-    {sa_p   DUMA  pfet_01v8     5    0.15 VDDG =left VDDG}
-    {sa_p   MINP1 pfet_01v8     5    0.15 XP   GBL   TAIL}
-    {sa_p   MINN1 pfet_01v8     5    0.15 TAIL CS0R  XN}
-    {sa_p   MINN2 pfet_01v8     5    0.15 XN   CS0R  TAIL}
-    {sa_p   MINP2 pfet_01v8     5    0.15 TAIL GBL   XP}
-    {sa_p   DUMB  pfet_01v8     5    0.15 VDDG =left VDDG}
-    {sa_p   MLPN  pfet_01v8_lvt 4    0.35 XN   OUTB  OUT}
-    {sa_rep MENP  pfet_01v8     2    0.15 SAEB SAE   VDDG}
-    {sa_rep MT    pfet_01v8_lvt 3    0.35 VDDG SAEB  TAIL}
-    {sa_rep MRD1  pfet_01v8     5    0.15 VSS  CS0D  VSS}
-    {sa_rep MRD2  pfet_01v8     5    0.15 VSS  CS0D  VSS}
-    {sa_rep MRG1  pfet_01v8     5    0.15 VSS  GBLR  VSS}
-    {sa_rep MRG2  pfet_01v8     5    0.15 VSS  GBLR  VSS}
-    {sa_rep MRR1  pfet_01v8     5    0.15 VSS  CS1R  VSS}
-    {sa_rep MRR2  pfet_01v8     5    0.15 VSS  CS1R  VSS}
-    {sa_n   MENN  nfet_01v8     1    0.15 VSS  SAE   SAEB}
+    {sa_p   DUMA  pfet_01v8     2.5  0.15 VDDG          =left VDDG}
+    {sa_p   MINP1 pfet_01v8     2.5  0.15 {TAIL XP}     GBL   TAIL}
+    {sa_p   MINN1 pfet_01v8     2.5  0.15 {TAIL XN}     CS0R  TAIL}
+    {sa_p   MINN2 pfet_01v8     2.5  0.15 {TAIL XN}     CS0R  TAIL}
+    {sa_p   MINP2 pfet_01v8     2.5  0.15 {TAIL XP}     GBL   TAIL}
+    {sa_p   DUMB  pfet_01v8     2.5  0.15 VDDG          =left VDDG}
+    {sa_rep MRD1  pfet_01v8     2.5  0.15 {VSS VSS}     CS0D  VSS}
+    {sa_rep MRD2  pfet_01v8     2.5  0.15 {VSS VSS}     CS0D  VSS}
+    {sa_rep MRG1  pfet_01v8     2.5  0.15 {VSS VSS}     GBLR  VSS}
+    {sa_rep MRG2  pfet_01v8     2.5  0.15 {VSS VSS}     GBLR  VSS}
+    {sa_rep MRR1  pfet_01v8     2.5  0.15 {VSS VSS}     CS1R  VSS}
+    {sa_rep MRR2  pfet_01v8     2.5  0.15 {VSS VSS}     CS1R  VSS}
+    {sa_lp  MLPP  pfet_01v8_lvt 3    0.35 {XP OUTB}     OUT   XP}
+    {sa_lp  MENP  pfet_01v8     2    0.15 SAEB          SAE   VDDG}
+    {sa_lp  MT    pfet_01v8_lvt 2    0.35 {VDDG TAIL VDDG TAIL} SAEB VDDG}
+    {sa_lp  MLPN  pfet_01v8_lvt 3    0.35 {XN OUT}      OUTB  XN}
+    {sa_n   MENN  nfet_01v8     2    0.15 VSS  SAE   SAEB}
     {sa_n   MRXP  nfet_01v8     0.42 0.15 VSS  SAEB  XP}
     {sa_n   MROP  nfet_01v8     0.42 0.15 OUTB SAEB  VSS}
     {sa_n   MLNP  nfet_01v8     2    0.3  VSS  OUT   OUTB}
@@ -122,20 +125,20 @@ set SENSE_AMP {
 
 # output_latch.spice; the DOUT driver PMOS sit in their own n-well on VDD
 set OUTPUT_LATCH {
-    {latch_p MDP2  pfet_01v8_hvt 2    0.15 DOUT QB     DM   VDD}
-    {latch_p MDP1  pfet_01v8_hvt 2    0.15 DM   CLAMPD VDD  VDD}
+    {latch_p MDP2  pfet_01v8     2    0.15 DOUT QB     DM   VDD}
+    {latch_p MDP1  pfet_01v8_hvt 3    0.15 DM   CLAMPD VDD  VDD}
     {latch_p space 1.5}
-    {latch_p MQP1  pfet_01v8     0.84 0.15 VDDG OUTB   QM}
-    {latch_p MQP2  pfet_01v8     0.84 0.15 QM   QB     Q}
-    {latch_p MBP2  pfet_01v8     0.84 0.15 QB   Q      QBM}
-    {latch_p MBP1  pfet_01v8     0.84 0.15 QBM  OUT    VDDG}
+    {latch_p MQP1  pfet_01v8     0.42 0.15 VDDG OUTB   QM}
+    {latch_p MQP2  pfet_01v8     0.42 0.15 QM   QB     Q}
+    {latch_p MBP2  pfet_01v8     0.42 0.15 QB   Q      QBM}
+    {latch_p MBP1  pfet_01v8     0.42 0.15 QBM  OUT    VDDG}
     {latch_n MQCLR nfet_01v8     0.42 0.15 VSS  CLAMPD Q}
-    {latch_n MQN1  nfet_01v8     0.42 0.15 Q    OUTB   VSS}
+    {latch_n MQN1  nfet_01v8     1    0.15 Q    OUTB   VSS}
     {latch_n MQN2  nfet_01v8     0.42 0.15 VSS  QB     Q}
-    {latch_n MBN1  nfet_01v8     0.42 0.15 QB   OUT    VSS}
+    {latch_n MBN1  nfet_01v8     1    0.15 QB   OUT    VSS}
     {latch_n MBN2  nfet_01v8     0.42 0.15 VSS  Q      QB}
     {latch_n MDN1  nfet_01v8     0.5  0.15 DOUT CLAMPD VSS}
-    {latch_n MDN2  nfet_01v8     0.5  0.15 VSS  QB     DOUT}
+    {latch_n MDN2  nfet_01v8     1    0.15 VSS  QB     DOUT}
 }
 
 # Pad tracks of a row in this order where given (otherwise as they come):
@@ -155,6 +158,7 @@ set ROWS {
     {share_p p VDDG}
     {sa_p    p VDDG}
     {sa_rep  p VDDG}
+    {sa_lp   p VDDG}
     {sa_n    n VSS}
     {cs1_n   n VSS}
     {latch_p p {VDDG VDD}}
@@ -343,13 +347,14 @@ proc row {tag kind rails top joined_well} {
             set width [expr {$width + $model}]
             continue
         }
-        set width [expr {$width + $l + 1.08}]
+        set fingers [expr {[llength $left]}]
+        set width [expr {$width + $l + 1.08 + 2 * ($fingers - 1) * [pad_x $l]}]
         set gap [expr {$kind eq "p" ? 0.205 : 0.16}]
         set high [expr {max($high, $w + $gap + 0.23)}]
         if {![string match =* $gate] && [lsearch -exact $gate_nets $gate] < 0} {
             lappend gate_nets $gate
         }
-        foreach net [list $left $right] {
+        foreach net [concat $left $right] {
             if {[lsearch -exact $rails $net] < 0 && [lsearch -exact $pad_nets $net] < 0} {
                 lappend pad_nets $net
             }
@@ -381,17 +386,32 @@ proc row {tag kind rails top joined_well} {
         if {$well eq {}} {
             set well [lindex $rails 0]
         }
-        set half [expr {($l + 0.58) / 2.0}]
-        set x [expr {$edge + $half}]
-        set edge [expr {$x + $half + 0.5}]
-        if {[llength $wells] == 0 || [lindex $wells end 2] ne $well} {
-            lappend wells [list [expr {$x - $half}] [expr {$x + $half}] $well]
-        } else {
-            lset wells end 1 [expr {$x + $half}]
-        }
-        mos $model $w $l $x $yb
         set px [pad_x $l]
+        set fingers [llength $left]
+        set half [expr {($l + 0.58) / 2.0}]
+        set span [expr {2 * $half + 2 * ($fingers - 1) * $px}]
+        set x [expr {$edge + $half}]
+        set edge [expr {$edge + $span + 0.5}]
+        if {[llength $wells] == 0 || [lindex $wells end 2] ne $well} {
+            lappend wells [list [expr {$x - $half}] [expr {$x - $half + $span}] $well]
+        } else {
+            lset wells end 1 [expr {$x - $half + $span}]
+        }
         set top_pad [gate_top $model $w $yb]
+
+        # fingers overlap on their shared pads; one bar joins their gates
+        set xs {}
+        for {set f 0} {$f < $fingers} {incr f} {
+            set xf [expr {$x + 2 * $f * $px}]
+            mos $model $w $l $xf $yb
+            lappend xs $xf
+        }
+        if {$fingers > 1} {
+            set x_last [lindex $xs end]
+            rect poly   $x [expr {$top_pad - 0.28}] $x_last [expr {$top_pad + 0.05}]
+            rect locali $x [expr {$top_pad - 0.2}]  $x_last [expr {$top_pad - 0.03}]
+            rect metal1 $x [expr {$top_pad - 0.23}] $x_last $top_pad
+        }
 
         # gate
         if {$gate eq "=left" || $gate eq "=right"} {
@@ -403,9 +423,11 @@ proc row {tag kind rails top joined_well} {
             track $gate $y $x
         }
 
-        # source and drain
-        foreach net [list $left $right] side {-1 1} {
-            set pad [expr {$x + $side * $px}]
+        # source and drain pads, left to right
+        set pads [concat $left $right]
+        for {set p 0} {$p <= $fingers} {incr p} {
+            set net [lindex $pads $p]
+            set pad [expr {$x + (2 * $p - 1) * $px}]
             if {[lsearch -exact $rails $net] >= 0} {
                 rect metal1 [expr {$pad - 0.13}] $rail_y [expr {$pad + 0.13}] [expr {$yb + 0.1}]
                 continue
