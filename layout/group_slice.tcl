@@ -110,32 +110,34 @@ set SENSE_AMP {
     {sa_rep MRG2  pfet_01v8     2.5  0.15 {VSS VSS}     GBLR  VSS}
     {sa_rep MRR1  pfet_01v8     2.5  0.15 {VSS VSS}     CS1R  VSS}
     {sa_rep MRR2  pfet_01v8     2.5  0.15 {VSS VSS}     CS1R  VSS}
-    {sa_lp  MLPP  pfet_01v8_lvt 3    0.35 {XP OUTB}     OUT   XP}
     {sa_lp  MENP  pfet_01v8     2    0.15 SAEB          SAE   VDDG}
-    {sa_lp  MT    pfet_01v8_lvt 2    0.35 {VDDG TAIL VDDG TAIL} SAEB VDDG}
+    {sa_lp  MQP1  pfet_01v8     0.42 0.15 VDDG          OUTB  QM}
+    {sa_lp  MLPP  pfet_01v8_lvt 3    0.35 {XP OUTB}     OUT   XP}
     {sa_lp  MLPN  pfet_01v8_lvt 3    0.35 {XN OUT}      OUTB  XN}
+    {sa_lp  MBP1  pfet_01v8     0.42 0.15 QBM           OUT   VDDG}
+    {sa_lp  MT    pfet_01v8_lvt 2    0.35 {VDDG TAIL VDDG TAIL} SAEB VDDG}
     {sa_n   MENN  nfet_01v8     2    0.15 VSS  SAE   SAEB}
     {sa_n   MRXP  nfet_01v8     0.42 0.15 VSS  SAEB  XP}
+    {sa_n   MQN1  nfet_01v8     1    0.15 Q    OUTB  VSS}
     {sa_n   MROP  nfet_01v8     0.42 0.15 OUTB SAEB  VSS}
     {sa_n   MLNP  nfet_01v8     2    0.3  VSS  OUT   OUTB}
     {sa_n   MLNN  nfet_01v8     2    0.3  OUT  OUTB  VSS}
     {sa_n   MRON  nfet_01v8     0.42 0.15 VSS  SAEB  OUT}
+    {sa_n   MBN1  nfet_01v8     1    0.15 VSS  OUT   QB}
     {sa_n   MRXN  nfet_01v8     0.42 0.15 XN   SAEB  VSS}
 }
 
-# output_latch.spice; the DOUT driver PMOS sit in their own n-well on VDD
+# output_latch.spice; its set and clear inputs (MQP1, MBP1, MQN1, MBN1) sit
+# in the sense amplifier's last two rows to keep OUT and OUTB short. The DOUT
+# driver PMOS sit in their own n-well on VDD.
 set OUTPUT_LATCH {
     {latch_p MDP2  pfet_01v8     2    0.15 DOUT QB     DM   VDD}
     {latch_p MDP1  pfet_01v8_hvt 3    0.15 DM   CLAMPD VDD  VDD}
     {latch_p space 1.5}
-    {latch_p MQP1  pfet_01v8     0.42 0.15 VDDG OUTB   QM}
     {latch_p MQP2  pfet_01v8     0.42 0.15 QM   QB     Q}
     {latch_p MBP2  pfet_01v8     0.42 0.15 QB   Q      QBM}
-    {latch_p MBP1  pfet_01v8     0.42 0.15 QBM  OUT    VDDG}
     {latch_n MQCLR nfet_01v8     0.42 0.15 VSS  CLAMPD Q}
-    {latch_n MQN1  nfet_01v8     1    0.15 Q    OUTB   VSS}
     {latch_n MQN2  nfet_01v8     0.42 0.15 VSS  QB     Q}
-    {latch_n MBN1  nfet_01v8     1    0.15 QB   OUT    VSS}
     {latch_n MBN2  nfet_01v8     0.42 0.15 VSS  Q      QB}
     {latch_n MDN1  nfet_01v8     0.5  0.15 DOUT CLAMPD VSS}
     {latch_n MDN2  nfet_01v8     1    0.15 VSS  QB     DOUT}
@@ -155,14 +157,14 @@ set ROWS {
     {clamp   n VSS}
     {selr_n  n VSS}
     {share_n n VSS}
+    {cs1_n   n VSS}
     {share_p p VDDG}
     {sa_p    p VDDG}
     {sa_rep  p VDDG}
     {sa_lp   p VDDG}
     {sa_n    n VSS}
-    {cs1_n   n VSS}
-    {latch_p p {VDDG VDD}}
     {latch_n n VSS}
+    {latch_p p {VDDG VDD}}
 }
 
 # -----------------------------------------------------------------------------
@@ -318,6 +320,7 @@ proc draw_tracks {} {
             set x2 [expr {[lindex $xs end] + 0.25}]
         }
         rect metal2 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
+        puts "TRACK $net $y $x1 $x2"
     }
 }
 
@@ -630,7 +633,11 @@ proc capacitors {} {
 
 # Each net with more than one track or landing gets one metal3 strap, at a
 # fixed x or at the first free slot of the strap grid. Slots left of the
-# capacitors' keep-out are closed over their height.
+# capacitors' keep-out are closed over their height. OUT and OUTB choose
+# their slots before the shorter straps, because their wire slows the sense
+# edge.
+set FIRST_STRAPS {OUT OUTB}
+
 proc fix_strap {net x} {
     global fixed
     set fixed($net) $x
@@ -670,7 +677,7 @@ proc slot_allowed {net x y1 y2} {
 }
 
 proc place_straps {} {
-    global tracks landings fixed used XL XR
+    global tracks landings fixed used XL XR FIRST_STRAPS
     set nets {}
     foreach key [array names tracks] {
         lappend nets [lindex [split $key ,] 0]
@@ -682,7 +689,14 @@ proc place_straps {} {
         if {[llength $ys] < 2} {
             continue
         }
-        lappend order [list $net [expr {[info exists fixed($net)] ? 1e6 : [lindex $ys end] - [lindex $ys 0]}]]
+        if {[info exists fixed($net)]} {
+            set rank 1e6
+        } elseif {$net in $FIRST_STRAPS} {
+            set rank 30
+        } else {
+            set rank [expr {[lindex $ys end] - [lindex $ys 0]}]
+        }
+        lappend order [list $net $rank]
     }
     foreach item [lsort -real -decreasing -index 1 $order] {
         set net [lindex $item 0]
@@ -692,8 +706,20 @@ proc place_straps {} {
         if {[info exists fixed($net)]} {
             set x $fixed($net)
         } else {
-            set x {}
+            # the free slot nearest the middle of the net's pads, so that
+            # its tracks stay short
+            set xs {}
+            foreach key [array names tracks $net,*] {
+                lappend xs {*}$tracks($key)
+            }
+            set centre [expr {[llength $xs] ? ([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 : $XL}]
+            set slots {}
             for {set s [expr {$XL + 0.5}]} {$s < $XR - 0.45} {set s [expr {$s + 0.1}]} {
+                lappend slots [list $s [expr {abs($s - $centre)}]]
+            }
+            set x {}
+            foreach slot [lsort -real -index 1 $slots] {
+                set s [lindex $slot 0]
                 if {[slot_allowed $net $s $y1 $y2]} {
                     set x $s
                     break
@@ -735,6 +761,7 @@ proc strap {net x} {
         lappend ys $y
     }
     set ys [lsort -real $ys]
+    puts "STRAP $net $x [lindex $ys 0] [lindex $ys end]"
     rect metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
     tag $net metal3 $x [lindex $ys end]
 }
