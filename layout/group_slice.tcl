@@ -148,6 +148,15 @@ set OUTPUT_LATCH {
 array set PAD_ORDER {
     sel_n {BL0 BL1 BL2 BL3 GBL}
     sel_p {GBL VSS BL0 BL1 BL2 BL3 DBL GBLR}
+    sa_lp {OUTB OUT XP XN SAEB QM QBM TAIL}
+    sa_n  {OUTB OUT SAEB XP Q QB XN}
+}
+
+# Gate tracks of a row from the top, where given. OUT and OUTB keep to the
+# devices in both orders, so that their straps stay short.
+array set GATE_ORDER {
+    sa_lp {SAE SAEB OUTB OUT}
+    sa_n  {SAE SAEB OUTB OUT}
 }
 
 # Rows from the array down: {row kind rails}
@@ -332,7 +341,7 @@ proc draw_tracks {} {
 # diffusions bottom-aligned, with the gate tracks above, the source and drain
 # tracks below and the tap rail at the bottom. Returns the next row's top.
 proc row {tag kind rails top joined_well} {
-    global XL XR DEVICES PITCH PAD_ORDER
+    global XL XR DEVICES PITCH PAD_ORDER GATE_ORDER
 
     set devices {}
     foreach device $DEVICES {
@@ -368,6 +377,12 @@ proc row {tag kind rails top joined_well} {
             error "row $tag: pad order $PAD_ORDER($tag) against $pad_nets"
         }
         set pad_nets $PAD_ORDER($tag)
+    }
+    if {[info exists GATE_ORDER($tag)]} {
+        if {[lsort $GATE_ORDER($tag)] ne [lsort $gate_nets]} {
+            error "row $tag: gate order $GATE_ORDER($tag) against $gate_nets"
+        }
+        set gate_nets $GATE_ORDER($tag)
     }
     if {$width > $XR - $XL - 0.6} {
         error "row $tag is $width um wide"
@@ -587,9 +602,9 @@ set CAP_LEFT  [expr {$XL + 4.1}]
 set CAP_RIGHT [expr {$XL + 8.0}]
 set CAPS {
     {GBL  left  0 0.45}
-    {GBLR right 0 10.9}
+    {GBLR right 0 11.25}
     {CS0D left  1 1.25}
-    {CS0R right 1 9.3}
+    {CS0R right 1 8.5}
     {CS1R left  2 2.9}
 }
 
