@@ -110,21 +110,21 @@ set SENSE_AMP {
     {sa_rep MRG2  pfet_01v8     2.5  0.15 {VSS VSS}     GBLR  VSS}
     {sa_rep MRR1  pfet_01v8     2.5  0.15 {VSS VSS}     CS1R  VSS}
     {sa_rep MRR2  pfet_01v8     2.5  0.15 {VSS VSS}     CS1R  VSS}
-    {sa_lp  MENP  pfet_01v8     2    0.15 SAEB          SAE   VDDG}
-    {sa_lp  MQP1  pfet_01v8     0.42 0.15 VDDG          OUTB  QM}
-    {sa_lp  MLPP  pfet_01v8_lvt 3    0.35 {XP OUTB}     OUT   XP}
-    {sa_lp  MLPN  pfet_01v8_lvt 3    0.35 {XN OUT}      OUTB  XN}
-    {sa_lp  MBP1  pfet_01v8     0.42 0.15 QBM           OUT   VDDG}
+    {sa_rep MENP  pfet_01v8     2    0.15 SAEB          SAE   VDDG}
     {sa_lp  MT    pfet_01v8_lvt 2    0.35 {VDDG TAIL VDDG TAIL} SAEB VDDG}
+    {sa_lp  MQP1  pfet_01v8     0.42 0.15 VDDG          OUTB  QM}
+    {sa_lp  MLPP  pfet_01v8_lvt 2    0.35 {XP OUTB XP}  OUT   OUTB}
+    {sa_lp  MLPN  pfet_01v8_lvt 2    0.35 {OUT XN OUT}  OUTB  XN}
+    {sa_lp  MBP1  pfet_01v8     0.42 0.15 QBM           OUT   VDDG}
     {sa_n   MENN  nfet_01v8     2    0.15 VSS  SAE   SAEB}
     {sa_n   MRXP  nfet_01v8     0.42 0.15 VSS  SAEB  XP}
+    {sa_n   MRXN  nfet_01v8     0.42 0.15 XN   SAEB  VSS}
     {sa_n   MQN1  nfet_01v8     1    0.15 Q    OUTB  VSS}
     {sa_n   MROP  nfet_01v8     0.42 0.15 OUTB SAEB  VSS}
     {sa_n   MLNP  nfet_01v8     2    0.3  VSS  OUT   OUTB}
     {sa_n   MLNN  nfet_01v8     2    0.3  OUT  OUTB  VSS}
     {sa_n   MRON  nfet_01v8     0.42 0.15 VSS  SAEB  OUT}
     {sa_n   MBN1  nfet_01v8     1    0.15 VSS  OUT   QB}
-    {sa_n   MRXN  nfet_01v8     0.42 0.15 XN   SAEB  VSS}
 }
 
 # output_latch.spice; its set and clear inputs (MQP1, MBP1, MQN1, MBN1) sit
@@ -148,14 +148,14 @@ set OUTPUT_LATCH {
 array set PAD_ORDER {
     sel_n {BL0 BL1 BL2 BL3 GBL}
     sel_p {GBL VSS BL0 BL1 BL2 BL3 DBL GBLR}
-    sa_lp {OUTB OUT XP XN SAEB QM QBM TAIL}
+    sa_lp {OUTB OUT XP XN QM QBM TAIL}
     sa_n  {OUTB OUT SAEB XP Q QB XN}
 }
 
 # Gate tracks of a row from the top, where given. OUT and OUTB keep to the
 # devices in both orders, so that their straps stay short.
 array set GATE_ORDER {
-    sa_lp {SAE SAEB OUTB OUT}
+    sa_lp {SAEB OUTB OUT}
     sa_n  {SAE SAEB OUTB OUT}
 }
 
@@ -707,7 +707,7 @@ proc place_straps {} {
         if {[info exists fixed($net)]} {
             set rank 1e6
         } elseif {$net in $FIRST_STRAPS} {
-            set rank 30
+            set rank 1e5
         } else {
             set rank [expr {[lindex $ys end] - [lindex $ys 0]}]
         }
