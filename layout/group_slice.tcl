@@ -104,13 +104,13 @@ set SENSE_AMP {
     {sa_p   MINN2 pfet_01v8     2.5  0.15 {TAIL XN}     CS0R  TAIL}
     {sa_p   MINP2 pfet_01v8     2.5  0.15 {TAIL XP}     GBL   TAIL}
     {sa_p   DUMB  pfet_01v8     2.5  0.15 VDDG          =left VDDG}
+    {sa_rep MENP  pfet_01v8     2    0.15 SAEB          SAE   VDDG}
     {sa_rep MRD1  pfet_01v8     2.5  0.15 {VSS VSS}     CS0D  VSS}
     {sa_rep MRD2  pfet_01v8     2.5  0.15 {VSS VSS}     CS0D  VSS}
-    {sa_rep MRG1  pfet_01v8     2.5  0.15 {VSS VSS}     GBLR  VSS}
-    {sa_rep MRG2  pfet_01v8     2.5  0.15 {VSS VSS}     GBLR  VSS}
     {sa_rep MRR1  pfet_01v8     2.5  0.15 {VSS VSS}     CS1R  VSS}
     {sa_rep MRR2  pfet_01v8     2.5  0.15 {VSS VSS}     CS1R  VSS}
-    {sa_rep MENP  pfet_01v8     2    0.15 SAEB          SAE   VDDG}
+    {sa_rep MRG1  pfet_01v8     2.5  0.15 {VSS VSS}     GBLR  VSS}
+    {sa_rep MRG2  pfet_01v8     2.5  0.15 {VSS VSS}     GBLR  VSS}
     {sa_lp  MT    pfet_01v8_lvt 2    0.35 {VDDG TAIL VDDG TAIL} SAEB VDDG}
     {sa_lp  MQP1  pfet_01v8     0.42 0.15 VDDG          OUTB  QM}
     {sa_lp  MLPP  pfet_01v8_lvt 2    0.35 {XP OUTB XP}  OUT   OUTB}
