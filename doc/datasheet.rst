@@ -585,13 +585,14 @@ mostly its reads at tt and its standby current at fast.
 7. Area
 =======
 
-Each group is a strip 11.7 um wide and 102 um tall (1196.6 um2, the LVS
+Each group is a strip 11.7 um wide and 102.8 um tall (1207.2 um2, the LVS
 area figure of ``signoff/group_slice_g0.toml`` .. ``g3.toml``), drawn by
 ``layout/group_slice.tcl`` with one outline and the same pin heights for
 every group, so that four strips abut. A strip holds the 64 cells of one
 group with the dummy column, the five MIM capacitors over the array, then
 the column selects, the share network and reference, the sense amplifier
-with its replica gates and the output latch. Group 0 is shown below. The
+with its replica gates and the output latch, whose set and clear inputs sit
+in the sense amplifier's last two rows. Group 0 is shown below. The
 decoder, the phase generator, the header and the sequencer are not drawn
 yet.
 

@@ -500,6 +500,25 @@ fell only to 0.35, 0.87, 0.90 and 1.43 fF, and CSELB0's to 0.11 fF, so most of
 the coupling lies outside the select rows. The change was not kept, and the
 row stays open with its best figure.
 
+5.10 OUT and OUTB wire of the fingered sense amplifier
+------------------------------------------------------
+The faster sense path was sized with 4 fF on OUT and OUTB, but the strip gave
+them about 21 and 18 fF, because the latch sat two rows below the sense
+amplifier and the OUT straps took the first free slot at the strip edge. The
+latch's set and clear devices (MQP1, MBP1, MQN1, MBN1) now sit in the
+cross-coupled row and the reset row, OUT and OUTB have the tracks next to the
+devices and choose their strap slots before the shorter straps, and the
+cross-coupled PMOS are drawn as three fingers of 2 um. OUT and OUTB carry 9.8
+and 10.4 fF of extracted wire. The rest is the row scheme itself (two rows of
+gate and pad tracks joined by a metal3 strap of about 12 um) and the
+interleaved XP and XN pads of the fingered pair, so the 4 fF of the sizing
+runs needs a hand-drawn latch cell. The speed figures of the sense path stand
+on 4 fF until the column bench is run on the extracted group.
+
+The GBLR replica gates moved next to the GBLR strap and the CS0R lead moved
+inwards, so GBL and GBLR carry 21.8 and 22.1 fF and CS0D and CS0R 17.6 and
+17.3 fF of extracted wire (review finding G4).
+
 6. Model
 ========
 

@@ -387,6 +387,7 @@ proc row {tag kind rails top joined_well} {
     if {$width > $XR - $XL - 0.6} {
         error "row $tag is $width um wide"
     }
+    puts "WIDTH $tag $width"
     set lowest_gate [expr {$top - 0.3 - $PITCH * max([llength $gate_nets] - 1, 0)}]
     set yb [expr {$lowest_gate - 0.4 - $high}]
     set np [llength $pad_nets]
