@@ -389,9 +389,9 @@ proc row {tag kind rails top joined_well} {
     }
     puts "WIDTH $tag $width"
     set lowest_gate [expr {$top - 0.3 - $PITCH * max([llength $gate_nets] - 1, 0)}]
-    set yb [expr {$lowest_gate - 0.4 - $high}]
+    set yb [expr {$lowest_gate - 0.3 - $high}]
     set np [llength $pad_nets]
-    set rail_y [expr {$np > 0 ? $yb - 0.45 - $PITCH * ($np - 1) - 0.5 : $yb - 0.5}]
+    set rail_y [expr {$np > 0 ? $yb - 0.35 - $PITCH * ($np - 1) - 0.45 : $yb - 0.45}]
 
     # wells: consecutive devices on one well net share a well and its rail
     set wells {}
@@ -451,7 +451,7 @@ proc row {tag kind rails top joined_well} {
                 rect metal1 [expr {$pad - 0.13}] $rail_y [expr {$pad + 0.13}] [expr {$yb + 0.1}]
                 continue
             }
-            set y [expr {$yb - 0.45 - $PITCH * [lsearch -exact $pad_nets $net]}]
+            set y [expr {$yb - 0.35 - $PITCH * [lsearch -exact $pad_nets $net]}]
             rect metal1 [expr {$pad - 0.13}] $y [expr {$pad + 0.13}] [expr {$yb + 0.1}]
             via1 $pad $y
             track $net $y $pad
@@ -794,7 +794,7 @@ set y [array_block 0.0 $words $group]
 set previous n
 foreach spec $ROWS {
     lassign $spec tag kind rails
-    set y [row $tag $kind $rails [expr {$y - 0.2}] [expr {$kind eq "p" && $previous eq "p"}]]
+    set y [row $tag $kind $rails [expr {$y - 0.15}] [expr {$kind eq "p" && $previous eq "p"}]]
     set previous $kind
     puts "ROW $tag ends at $y"
 }
