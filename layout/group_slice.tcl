@@ -21,7 +21,7 @@ set output   build/gds/$top_cell.gds
 
 set XL     -6.0
 set XR      5.7
-set PITCH   0.44   ;# metal2 track pitch in a row
+set PITCH   0.42   ;# metal2 track pitch in a row
 set PHASES {PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
             CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD}
 
