@@ -80,10 +80,10 @@ set SHARE {
     {share_n MSNS  nfet_01v8_lvt 0.42 0.15 CS0R SPLIT  CS1R}
     {share_n MDIS  nfet_01v8     0.42 0.15 CS1R CS0RST VSS}
     {share_p MSPS  pfet_01v8_lvt 0.42 0.35 CS0R SPLITB CS1R}
-    {share_p MPRE  pfet_01v8     1    0.15 VDDG PREB   GBL}
+    {share_p MPRE  pfet_01v8     0.5  0.15 {VDDG GBL} PREB VDDG}
     {share_p MSP   pfet_01v8_lvt 0.42 0.35 GBL  SHAREB CS0D}
     {share_p RMSP  pfet_01v8_lvt 0.42 0.35 CS0R SHAREB GBLR}
-    {share_p RMPRE pfet_01v8     1    0.15 GBLR PREB   VDDG}
+    {share_p RMPRE pfet_01v8     0.5  0.15 {VDDG GBLR} PREB VDDG}
     {share_p MDSP  pfet_01v8_lvt 0.42 0.35 VSS  VDDG   CS1R}
     {cs1_n   MCLMP nfet_01v8     0.42 0.15 GBL  CLAMPD VSS}
     {cs1_n   MDRST nfet_01v8     0.42 0.15 CS1R =right VSS}
@@ -140,7 +140,7 @@ set OUTPUT_LATCH {
     {latch_n MQN2  nfet_01v8     0.42 0.15 VSS  QB     Q}
     {latch_n MBN2  nfet_01v8     0.42 0.15 VSS  Q      QB}
     {latch_n MDN1  nfet_01v8     0.5  0.15 DOUT CLAMPD VSS}
-    {latch_n MDN2  nfet_01v8     1    0.15 VSS  QB     DOUT}
+    {latch_n MDN2  nfet_01v8     0.5  0.15 {VSS DOUT} QB  VSS}
 }
 
 # Pad tracks of a row in this order where given (otherwise as they come):
