@@ -116,13 +116,12 @@ set SENSE_AMP {
     {sa_lp  MLPP  pfet_01v8_lvt 2    0.35 {XP OUTB XP}  OUT   OUTB}
     {sa_lp  MLPN  pfet_01v8_lvt 2    0.35 {OUT XN OUT}  OUTB  XN}
     {sa_lp  MBP1  pfet_01v8     0.42 0.15 QBM           OUT   VDDG}
-    {sa_n   MENN  nfet_01v8     2    0.15 VSS  SAE   SAEB}
     {sa_n   MRXP  nfet_01v8     0.42 0.15 VSS  SAEB  XP}
     {sa_n   MRXN  nfet_01v8     0.42 0.15 XN   SAEB  VSS}
     {sa_n   MQN1  nfet_01v8     1    0.15 Q    OUTB  VSS}
     {sa_n   MROP  nfet_01v8     0.42 0.15 OUTB SAEB  VSS}
-    {sa_n   MLNP  nfet_01v8     2    0.3  VSS  OUT   OUTB}
-    {sa_n   MLNN  nfet_01v8     2    0.3  OUT  OUTB  VSS}
+    {sa_n   MLNP  nfet_01v8     1    0.3  {VSS OUTB} OUT  VSS}
+    {sa_n   MLNN  nfet_01v8     1    0.3  {VSS OUT}  OUTB VSS}
     {sa_n   MRON  nfet_01v8     0.42 0.15 VSS  SAEB  OUT}
     {sa_n   MBN1  nfet_01v8     1    0.15 VSS  OUT   QB}
 }
@@ -136,6 +135,7 @@ set OUTPUT_LATCH {
     {latch_p space 1.5}
     {latch_p MQP2  pfet_01v8     0.42 0.15 QM   QB     Q}
     {latch_p MBP2  pfet_01v8     0.42 0.15 QB   Q      QBM}
+    {latch_n MENN  nfet_01v8     0.5  0.15 {VSS SAEB VSS SAEB} SAE VSS}
     {latch_n MQCLR nfet_01v8     0.42 0.15 VSS  CLAMPD Q}
     {latch_n MQN2  nfet_01v8     0.42 0.15 VSS  QB     Q}
     {latch_n MBN2  nfet_01v8     0.42 0.15 VSS  Q      QB}
@@ -149,14 +149,14 @@ array set PAD_ORDER {
     sel_n {BL0 BL1 BL2 BL3 GBL}
     sel_p {GBL VSS BL0 BL1 BL2 BL3 DBL GBLR}
     sa_lp {OUTB OUT XP XN QM QBM TAIL}
-    sa_n  {OUTB OUT SAEB XP Q QB XN}
+    sa_n  {OUTB OUT XP Q QB XN}
 }
 
 # Gate tracks of a row from the top, where given. OUT and OUTB keep to the
 # devices in both orders, so that their straps stay short.
 array set GATE_ORDER {
     sa_lp {SAEB OUTB OUT}
-    sa_n  {SAE SAEB OUTB OUT}
+    sa_n  {SAEB OUTB OUT}
 }
 
 # Rows from the array down: {row kind rails}
