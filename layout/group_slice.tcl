@@ -131,7 +131,7 @@ set SENSE_AMP {
 # driver PMOS sit in their own n-well on VDD.
 set OUTPUT_LATCH {
     {latch_p MDP2  pfet_01v8     1    0.15 {DM DOUT} QB     DM   VDD}
-    {latch_p MDP1  pfet_01v8_hvt 1.5  0.15 {VDD DM}  CLAMPD VDD  VDD}
+    {latch_p MDP1  pfet_01v8_hvt 1    0.15 {VDD DM VDD} CLAMPD DM VDD}
     {latch_p space 1.5}
     {latch_p MQP2  pfet_01v8     0.42 0.15 QM   QB     Q}
     {latch_p MBP2  pfet_01v8     0.42 0.15 QB   Q      QBM}
