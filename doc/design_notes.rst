@@ -508,16 +508,17 @@ amplifier and the OUT straps took the first free slot at the strip edge. The
 latch's set and clear devices (MQP1, MBP1, MQN1, MBN1) now sit in the
 cross-coupled row and the reset row, OUT and OUTB have the tracks next to the
 devices and choose their strap slots before the shorter straps, and the
-cross-coupled PMOS are drawn as three fingers of 2 um. OUT and OUTB carry 9.8
-and 10.4 fF of extracted wire. The rest is the row scheme itself (two rows of
-gate and pad tracks joined by a metal3 strap of about 12 um) and the
-interleaved XP and XN pads of the fingered pair, so the 4 fF of the sizing
-runs needs a hand-drawn latch cell. The speed figures of the sense path stand
+cross-coupled pair is drawn in fingers (three of 2 um for each PMOS, two of
+1 um for each NMOS). OUT and OUTB carry 9.8 and 10.2 fF of extracted wire.
+The rest comes from the row scheme itself (two rows of gate and pad tracks
+joined by a metal3 strap of about 12 um) and from the interleaved XP and XN
+pads of the fingered pair, so the 4 fF of the sizing runs needs a hand-drawn
+latch cell. The speed figures of the sense path stand
 on 4 fF until the column bench is run on the extracted group.
 
 The GBLR replica gates moved next to the GBLR strap and the CS0R lead moved
-inwards, so GBL and GBLR carry 21.8 and 22.1 fF and CS0D and CS0R 17.6 and
-17.3 fF of extracted wire (review finding G4).
+inwards, so GBL and GBLR carry 21.6 and 22.0 fF and CS0D and CS0R 17.1 and
+16.9 fF of extracted wire (review finding G4).
 
 6. Model
 ========
