@@ -21,7 +21,7 @@ set output   build/gds/$top_cell.gds
 
 set XL     -6.0
 set XR      5.7
-set PITCH   0.44   ;# metal2 track pitch in a row
+set PITCH   0.42   ;# metal2 track pitch in a row
 set PHASES {PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
             CSELB0 CSELB1 CSELB2 CSELB3 SPLIT SPLITB SAE CLAMPD}
 
@@ -80,10 +80,10 @@ set SHARE {
     {share_n MSNS  nfet_01v8_lvt 0.42 0.15 CS0R SPLIT  CS1R}
     {share_n MDIS  nfet_01v8     0.42 0.15 CS1R CS0RST VSS}
     {share_p MSPS  pfet_01v8_lvt 0.42 0.35 CS0R SPLITB CS1R}
-    {share_p MPRE  pfet_01v8     1    0.15 VDDG PREB   GBL}
+    {share_p MPRE  pfet_01v8     0.5  0.15 {VDDG GBL} PREB VDDG}
     {share_p MSP   pfet_01v8_lvt 0.42 0.35 GBL  SHAREB CS0D}
     {share_p RMSP  pfet_01v8_lvt 0.42 0.35 CS0R SHAREB GBLR}
-    {share_p RMPRE pfet_01v8     1    0.15 GBLR PREB   VDDG}
+    {share_p RMPRE pfet_01v8     0.5  0.15 {VDDG GBLR} PREB VDDG}
     {share_p MDSP  pfet_01v8_lvt 0.42 0.35 VSS  VDDG   CS1R}
     {cs1_n   MCLMP nfet_01v8     0.42 0.15 GBL  CLAMPD VSS}
     {cs1_n   MDRST nfet_01v8     0.42 0.15 CS1R =right VSS}
@@ -92,50 +92,55 @@ set SHARE {
     {cs1_n   RMCLMP nfet_01v8    0.42 0.15 VSS  CLAMPD GBLR}
 }
 
-# sense_amp.spice. The input pair is ABBA between two dummies (all on VDDG,
-# dropped by LVS); the replica gates have a row of their own.
+# sense_amp.spice. Every pair, replica and tail device has two or more
+# fingers, one table entry listing its pads from the left ({TAIL XP} GBL TAIL
+# draws TAIL, XP, TAIL). The input pair is ABBA between two dummies (on VDDG,
+# dropped by LVS); the replica gates of the data side (CS0D) sit on the left
+# and those of the reference side (GBLR, CS1R) on the right.
 set SENSE_AMP {
-    {sa_p   MLPP  pfet_01v8_lvt 4    0.35 OUTB OUT   XP}
-    {sa_p   DUMA  pfet_01v8     5    0.15 VDDG =left VDDG}
-    {sa_p   MINP1 pfet_01v8     5    0.15 XP   GBL   TAIL}
-    {sa_p   MINN1 pfet_01v8     5    0.15 TAIL CS0R  XN}
-    {sa_p   MINN2 pfet_01v8     5    0.15 XN   CS0R  TAIL}
-    {sa_p   MINP2 pfet_01v8     5    0.15 TAIL GBL   XP}
-    {sa_p   DUMB  pfet_01v8     5    0.15 VDDG =left VDDG}
-    {sa_p   MLPN  pfet_01v8_lvt 4    0.35 XN   OUTB  OUT}
-    {sa_rep MENP  pfet_01v8     2    0.15 SAEB SAE   VDDG}
-    {sa_rep MT    pfet_01v8_lvt 3    0.35 VDDG SAEB  TAIL}
-    {sa_rep MRD1  pfet_01v8     5    0.15 VSS  CS0D  VSS}
-    {sa_rep MRD2  pfet_01v8     5    0.15 VSS  CS0D  VSS}
-    {sa_rep MRG1  pfet_01v8     5    0.15 VSS  GBLR  VSS}
-    {sa_rep MRG2  pfet_01v8     5    0.15 VSS  GBLR  VSS}
-    {sa_rep MRR1  pfet_01v8     5    0.15 VSS  CS1R  VSS}
-    {sa_rep MRR2  pfet_01v8     5    0.15 VSS  CS1R  VSS}
-    {sa_n   MENN  nfet_01v8     1    0.15 VSS  SAE   SAEB}
+    {sa_p   DUMA  pfet_01v8     2.5  0.15 VDDG          =left VDDG}
+    {sa_p   MINP1 pfet_01v8     2.5  0.15 {TAIL XP}     GBL   TAIL}
+    {sa_p   MINN1 pfet_01v8     2.5  0.15 {TAIL XN}     CS0R  TAIL}
+    {sa_p   MINN2 pfet_01v8     2.5  0.15 {TAIL XN}     CS0R  TAIL}
+    {sa_p   MINP2 pfet_01v8     2.5  0.15 {TAIL XP}     GBL   TAIL}
+    {sa_p   DUMB  pfet_01v8     2.5  0.15 VDDG          =left VDDG}
+    {sa_rep MENP  pfet_01v8     2    0.15 SAEB          SAE   VDDG}
+    {sa_rep MRD1  pfet_01v8     2.5  0.15 {VSS VSS}     CS0D  VSS}
+    {sa_rep MRD2  pfet_01v8     2.5  0.15 {VSS VSS}     CS0D  VSS}
+    {sa_rep MRR1  pfet_01v8     2.5  0.15 {VSS VSS}     CS1R  VSS}
+    {sa_rep MRR2  pfet_01v8     2.5  0.15 {VSS VSS}     CS1R  VSS}
+    {sa_rep MRG1  pfet_01v8     2.5  0.15 {VSS VSS}     GBLR  VSS}
+    {sa_rep MRG2  pfet_01v8     2.5  0.15 {VSS VSS}     GBLR  VSS}
+    {sa_lp  MT    pfet_01v8_lvt 2    0.35 {VDDG TAIL VDDG TAIL} SAEB VDDG}
+    {sa_lp  MQP1  pfet_01v8     0.42 0.15 VDDG          OUTB  QM}
+    {sa_lp  MLPP  pfet_01v8_lvt 2    0.35 {XP OUTB XP}  OUT   OUTB}
+    {sa_lp  MLPN  pfet_01v8_lvt 2    0.35 {OUT XN OUT}  OUTB  XN}
+    {sa_lp  MBP1  pfet_01v8     0.42 0.15 QBM           OUT   VDDG}
     {sa_n   MRXP  nfet_01v8     0.42 0.15 VSS  SAEB  XP}
-    {sa_n   MROP  nfet_01v8     0.42 0.15 OUTB SAEB  VSS}
-    {sa_n   MLNP  nfet_01v8     2    0.3  VSS  OUT   OUTB}
-    {sa_n   MLNN  nfet_01v8     2    0.3  OUT  OUTB  VSS}
-    {sa_n   MRON  nfet_01v8     0.42 0.15 VSS  SAEB  OUT}
     {sa_n   MRXN  nfet_01v8     0.42 0.15 XN   SAEB  VSS}
+    {sa_n   MQN1  nfet_01v8     1    0.15 Q    OUTB  VSS}
+    {sa_n   MROP  nfet_01v8     0.42 0.15 OUTB SAEB  VSS}
+    {sa_n   MLNP  nfet_01v8     1    0.3  {VSS OUTB} OUT  VSS}
+    {sa_n   MLNN  nfet_01v8     1    0.3  {VSS OUT}  OUTB VSS}
+    {sa_n   MRON  nfet_01v8     0.42 0.15 VSS  SAEB  OUT}
+    {sa_n   MBN1  nfet_01v8     1    0.15 VSS  OUT   QB}
 }
 
-# output_latch.spice; the DOUT driver PMOS sit in their own n-well on VDD
+# output_latch.spice; its set and clear inputs (MQP1, MBP1, MQN1, MBN1) sit
+# in the sense amplifier's last two rows to keep OUT and OUTB short. The DOUT
+# driver PMOS sit in their own n-well on VDD.
 set OUTPUT_LATCH {
-    {latch_p MDP2  pfet_01v8_hvt 2    0.15 DOUT QB     DM   VDD}
-    {latch_p MDP1  pfet_01v8_hvt 2    0.15 DM   CLAMPD VDD  VDD}
+    {latch_p MDP2  pfet_01v8     1    0.15 {DM DOUT} QB     DM   VDD}
+    {latch_p MDP1  pfet_01v8_hvt 1    0.15 {VDD DM VDD} CLAMPD DM VDD}
     {latch_p space 1.5}
-    {latch_p MQP1  pfet_01v8     0.84 0.15 VDDG OUTB   QM}
-    {latch_p MQP2  pfet_01v8     0.84 0.15 QM   QB     Q}
-    {latch_p MBP2  pfet_01v8     0.84 0.15 QB   Q      QBM}
-    {latch_p MBP1  pfet_01v8     0.84 0.15 QBM  OUT    VDDG}
+    {latch_p MQP2  pfet_01v8     0.42 0.15 QM   QB     Q}
+    {latch_p MBP2  pfet_01v8     0.42 0.15 QB   Q      QBM}
+    {latch_n MENN  nfet_01v8     0.5  0.15 {VSS SAEB VSS SAEB} SAE VSS}
     {latch_n MQCLR nfet_01v8     0.42 0.15 VSS  CLAMPD Q}
-    {latch_n MQN1  nfet_01v8     0.42 0.15 Q    OUTB   VSS}
     {latch_n MQN2  nfet_01v8     0.42 0.15 VSS  QB     Q}
-    {latch_n MBN1  nfet_01v8     0.42 0.15 QB   OUT    VSS}
     {latch_n MBN2  nfet_01v8     0.42 0.15 VSS  Q      QB}
     {latch_n MDN1  nfet_01v8     0.5  0.15 DOUT CLAMPD VSS}
-    {latch_n MDN2  nfet_01v8     0.5  0.15 VSS  QB     DOUT}
+    {latch_n MDN2  nfet_01v8     0.5  0.15 {VSS DOUT} QB  VSS}
 }
 
 # Pad tracks of a row in this order where given (otherwise as they come):
@@ -143,6 +148,15 @@ set OUTPUT_LATCH {
 array set PAD_ORDER {
     sel_n {BL0 BL1 BL2 BL3 GBL}
     sel_p {GBL VSS BL0 BL1 BL2 BL3 DBL GBLR}
+    sa_lp {OUTB OUT XP XN QM QBM TAIL}
+    sa_n  {OUTB OUT XP Q QB XN}
+}
+
+# Gate tracks of a row from the top, where given. OUT and OUTB keep to the
+# devices in both orders, so that their straps stay short.
+array set GATE_ORDER {
+    sa_lp {SAEB OUTB OUT}
+    sa_n  {SAEB OUTB OUT}
 }
 
 # Rows from the array down: {row kind rails}
@@ -152,13 +166,14 @@ set ROWS {
     {clamp   n VSS}
     {selr_n  n VSS}
     {share_n n VSS}
+    {cs1_n   n VSS}
     {share_p p VDDG}
     {sa_p    p VDDG}
     {sa_rep  p VDDG}
+    {sa_lp   p VDDG}
     {sa_n    n VSS}
-    {cs1_n   n VSS}
-    {latch_p p {VDDG VDD}}
     {latch_n n VSS}
+    {latch_p p {VDDG VDD}}
 }
 
 # -----------------------------------------------------------------------------
@@ -314,6 +329,7 @@ proc draw_tracks {} {
             set x2 [expr {[lindex $xs end] + 0.25}]
         }
         rect metal2 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
+        puts "TRACK $net $y $x1 $x2"
     }
 }
 
@@ -325,7 +341,7 @@ proc draw_tracks {} {
 # diffusions bottom-aligned, with the gate tracks above, the source and drain
 # tracks below and the tap rail at the bottom. Returns the next row's top.
 proc row {tag kind rails top joined_well} {
-    global XL XR DEVICES PITCH PAD_ORDER
+    global XL XR DEVICES PITCH PAD_ORDER GATE_ORDER
 
     set devices {}
     foreach device $DEVICES {
@@ -343,13 +359,14 @@ proc row {tag kind rails top joined_well} {
             set width [expr {$width + $model}]
             continue
         }
-        set width [expr {$width + $l + 1.08}]
+        set fingers [expr {[llength $left]}]
+        set width [expr {$width + $l + 1.08 + 2 * ($fingers - 1) * [pad_x $l]}]
         set gap [expr {$kind eq "p" ? 0.205 : 0.16}]
         set high [expr {max($high, $w + $gap + 0.23)}]
         if {![string match =* $gate] && [lsearch -exact $gate_nets $gate] < 0} {
             lappend gate_nets $gate
         }
-        foreach net [list $left $right] {
+        foreach net [concat $left $right] {
             if {[lsearch -exact $rails $net] < 0 && [lsearch -exact $pad_nets $net] < 0} {
                 lappend pad_nets $net
             }
@@ -361,13 +378,20 @@ proc row {tag kind rails top joined_well} {
         }
         set pad_nets $PAD_ORDER($tag)
     }
+    if {[info exists GATE_ORDER($tag)]} {
+        if {[lsort $GATE_ORDER($tag)] ne [lsort $gate_nets]} {
+            error "row $tag: gate order $GATE_ORDER($tag) against $gate_nets"
+        }
+        set gate_nets $GATE_ORDER($tag)
+    }
     if {$width > $XR - $XL - 0.6} {
         error "row $tag is $width um wide"
     }
+    puts "WIDTH $tag $width"
     set lowest_gate [expr {$top - 0.3 - $PITCH * max([llength $gate_nets] - 1, 0)}]
-    set yb [expr {$lowest_gate - 0.4 - $high}]
+    set yb [expr {$lowest_gate - 0.3 - $high}]
     set np [llength $pad_nets]
-    set rail_y [expr {$np > 0 ? $yb - 0.45 - $PITCH * ($np - 1) - 0.5 : $yb - 0.5}]
+    set rail_y [expr {$np > 0 ? $yb - 0.35 - $PITCH * ($np - 1) - 0.45 : $yb - 0.45}]
 
     # wells: consecutive devices on one well net share a well and its rail
     set wells {}
@@ -381,17 +405,32 @@ proc row {tag kind rails top joined_well} {
         if {$well eq {}} {
             set well [lindex $rails 0]
         }
-        set half [expr {($l + 0.58) / 2.0}]
-        set x [expr {$edge + $half}]
-        set edge [expr {$x + $half + 0.5}]
-        if {[llength $wells] == 0 || [lindex $wells end 2] ne $well} {
-            lappend wells [list [expr {$x - $half}] [expr {$x + $half}] $well]
-        } else {
-            lset wells end 1 [expr {$x + $half}]
-        }
-        mos $model $w $l $x $yb
         set px [pad_x $l]
+        set fingers [llength $left]
+        set half [expr {($l + 0.58) / 2.0}]
+        set span [expr {2 * $half + 2 * ($fingers - 1) * $px}]
+        set x [expr {$edge + $half}]
+        set edge [expr {$edge + $span + 0.5}]
+        if {[llength $wells] == 0 || [lindex $wells end 2] ne $well} {
+            lappend wells [list [expr {$x - $half}] [expr {$x - $half + $span}] $well]
+        } else {
+            lset wells end 1 [expr {$x - $half + $span}]
+        }
         set top_pad [gate_top $model $w $yb]
+
+        # fingers overlap on their shared pads; one bar joins their gates
+        set xs {}
+        for {set f 0} {$f < $fingers} {incr f} {
+            set xf [expr {$x + 2 * $f * $px}]
+            mos $model $w $l $xf $yb
+            lappend xs $xf
+        }
+        if {$fingers > 1} {
+            set x_last [lindex $xs end]
+            rect poly   $x [expr {$top_pad - 0.28}] $x_last [expr {$top_pad + 0.05}]
+            rect locali $x [expr {$top_pad - 0.2}]  $x_last [expr {$top_pad - 0.03}]
+            rect metal1 $x [expr {$top_pad - 0.23}] $x_last $top_pad
+        }
 
         # gate
         if {$gate eq "=left" || $gate eq "=right"} {
@@ -403,14 +442,16 @@ proc row {tag kind rails top joined_well} {
             track $gate $y $x
         }
 
-        # source and drain
-        foreach net [list $left $right] side {-1 1} {
-            set pad [expr {$x + $side * $px}]
+        # source and drain pads, left to right
+        set pads [concat $left $right]
+        for {set p 0} {$p <= $fingers} {incr p} {
+            set net [lindex $pads $p]
+            set pad [expr {$x + (2 * $p - 1) * $px}]
             if {[lsearch -exact $rails $net] >= 0} {
                 rect metal1 [expr {$pad - 0.13}] $rail_y [expr {$pad + 0.13}] [expr {$yb + 0.1}]
                 continue
             }
-            set y [expr {$yb - 0.45 - $PITCH * [lsearch -exact $pad_nets $net]}]
+            set y [expr {$yb - 0.35 - $PITCH * [lsearch -exact $pad_nets $net]}]
             rect metal1 [expr {$pad - 0.13}] $y [expr {$pad + 0.13}] [expr {$yb + 0.1}]
             via1 $pad $y
             track $net $y $pad
@@ -562,9 +603,9 @@ set CAP_LEFT  [expr {$XL + 4.1}]
 set CAP_RIGHT [expr {$XL + 8.0}]
 set CAPS {
     {GBL  left  0 0.45}
-    {GBLR right 0 10.9}
+    {GBLR right 0 11.25}
     {CS0D left  1 1.25}
-    {CS0R right 1 9.3}
+    {CS0R right 1 8.5}
     {CS1R left  2 2.9}
 }
 
@@ -608,7 +649,11 @@ proc capacitors {} {
 
 # Each net with more than one track or landing gets one metal3 strap, at a
 # fixed x or at the first free slot of the strap grid. Slots left of the
-# capacitors' keep-out are closed over their height.
+# capacitors' keep-out are closed over their height. OUT and OUTB choose
+# their slots before the shorter straps, because their wire slows the sense
+# edge.
+set FIRST_STRAPS {OUT OUTB}
+
 proc fix_strap {net x} {
     global fixed
     set fixed($net) $x
@@ -648,7 +693,7 @@ proc slot_allowed {net x y1 y2} {
 }
 
 proc place_straps {} {
-    global tracks landings fixed used XL XR
+    global tracks landings fixed used XL XR FIRST_STRAPS
     set nets {}
     foreach key [array names tracks] {
         lappend nets [lindex [split $key ,] 0]
@@ -660,7 +705,14 @@ proc place_straps {} {
         if {[llength $ys] < 2} {
             continue
         }
-        lappend order [list $net [expr {[info exists fixed($net)] ? 1e6 : [lindex $ys end] - [lindex $ys 0]}]]
+        if {[info exists fixed($net)]} {
+            set rank 1e6
+        } elseif {$net in $FIRST_STRAPS} {
+            set rank 1e5
+        } else {
+            set rank [expr {[lindex $ys end] - [lindex $ys 0]}]
+        }
+        lappend order [list $net $rank]
     }
     foreach item [lsort -real -decreasing -index 1 $order] {
         set net [lindex $item 0]
@@ -670,8 +722,20 @@ proc place_straps {} {
         if {[info exists fixed($net)]} {
             set x $fixed($net)
         } else {
-            set x {}
+            # the free slot nearest the middle of the net's pads, so that
+            # its tracks stay short
+            set xs {}
+            foreach key [array names tracks $net,*] {
+                lappend xs {*}$tracks($key)
+            }
+            set centre [expr {[llength $xs] ? ([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 : $XL}]
+            set slots {}
             for {set s [expr {$XL + 0.5}]} {$s < $XR - 0.45} {set s [expr {$s + 0.1}]} {
+                lappend slots [list $s [expr {abs($s - $centre)}]]
+            }
+            set x {}
+            foreach slot [lsort -real -index 1 $slots] {
+                set s [lindex $slot 0]
                 if {[slot_allowed $net $s $y1 $y2]} {
                     set x $s
                     break
@@ -713,6 +777,7 @@ proc strap {net x} {
         lappend ys $y
     }
     set ys [lsort -real $ys]
+    puts "STRAP $net $x [lindex $ys 0] [lindex $ys end]"
     rect metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
     tag $net metal3 $x [lindex $ys end]
 }
@@ -729,7 +794,7 @@ set y [array_block 0.0 $words $group]
 set previous n
 foreach spec $ROWS {
     lassign $spec tag kind rails
-    set y [row $tag $kind $rails [expr {$y - 0.2}] [expr {$kind eq "p" && $previous eq "p"}]]
+    set y [row $tag $kind $rails [expr {$y - 0.15}] [expr {$kind eq "p" && $previous eq "p"}]]
     set previous $kind
     puts "ROW $tag ends at $y"
 }
