@@ -27,7 +27,8 @@ set PHASES {PREB CS0RST CS0PRE SHARE SHAREB CSEL0 CSEL1 CSEL2 CSEL3
 
 # -----------------------------------------------------------------------------
 # Device tables, one entry a device: {row name model w l left gate right}
-# A gate of =left or =right is tied to that pad. {row space d} leaves a gap.
+# A gate of =left or =right is tied to that pad, and =rail to the row's first
+# rail. {row space d} leaves a gap.
 # A trailing well net puts a PMOS in its own n-well on that net.
 # -----------------------------------------------------------------------------
 
@@ -84,7 +85,7 @@ set SHARE {
     {share_p MSP   pfet_01v8_lvt 0.42 0.35 GBL  SHAREB CS0D}
     {share_p RMSP  pfet_01v8_lvt 0.42 0.35 CS0R SHAREB GBLR}
     {share_p RMPRE pfet_01v8     0.5  0.15 {VDDG GBLR} PREB VDDG}
-    {share_p MDSP  pfet_01v8_lvt 0.42 0.35 VSS  VDDG   CS1R}
+    {share_p MDSP  pfet_01v8_lvt 0.42 0.35 VSS  =rail  CS1R}
     {cs1_n   MCLMP nfet_01v8     0.42 0.15 GBL  CLAMPD VSS}
     {cs1_n   MDRST nfet_01v8     0.42 0.15 CS1R =right VSS}
     {cs1_n   MDCHG nfet_01v8     2    0.5  CS1R =right VSS}
@@ -435,6 +436,11 @@ proc row {tag kind rails top joined_well} {
         # gate
         if {$gate eq "=left" || $gate eq "=right"} {
             tie $x [expr {$gate eq "=left" ? -1 : 1}] $px [expr {$yb + $w}] $top_pad
+        } elseif {$gate eq "=rail"} {
+            # down the gap before the device, so the rail net needs no track
+            set xg [expr {$x - $half - 0.25}]
+            rect metal1 $x [expr {$top_pad - 0.23}] [expr {$xg + 0.07}] $top_pad
+            rect metal1 [expr {$xg - 0.07}] $rail_y [expr {$xg + 0.07}] $top_pad
         } else {
             set y [expr {$top - 0.3 - $PITCH * [lsearch -exact $gate_nets $gate]}]
             rect metal1 [expr {$x - 0.13}] [expr {$top_pad - 0.1}] [expr {$x + 0.13}] $y
