@@ -585,7 +585,7 @@ mostly its reads at tt and its standby current at fast.
 7. Area
 =======
 
-Each group is a strip 11.7 um wide and 93.2 um tall (1095.4 um2, the LVS
+Each group is a strip 11.7 um wide and 92.8 um tall (1090.4 um2, the LVS
 area figure of ``signoff/group_slice_g0.toml`` .. ``g3.toml``), drawn by
 ``layout/group_slice.tcl`` with one outline and the same pin heights for
 every group, so that four strips abut. A strip holds the 64 cells of one
