@@ -445,7 +445,15 @@ Magic adds the area of the p-taps to the junction of a VSS-connected
 p-diffusion when it sums junction areas, so in the extracted netlist one
 CS1R replica PMOS carries as=330 um2 and ps=1804 um. It adds a junction of
 about 0.5 pF from VSS to VDDG that the silicon does not have. It comes from
-the kit's extraction rules and is left as extracted.
+the kit's extraction rules.
+
+The group strips draw small taps at the latch-up spacing, apart from the
+devices, and the false area is gone. Magic still merges the two VSS terminals
+of each replica gate into one, and gives one finger all the p-diffusion on
+VSS inside the VDDG well (as = 15.4 um2 and ps = 124 um, against 13.1 um2 of
+replica pads). That junction lies between VSS and VDDG. While the macro is
+down VDDG sits near 0 V, so the power-down figures carry no false leakage,
+and in a read the junction adds a few fF to the gated rail.
 
 5.8 Floating bit lines below ground
 -----------------------------------

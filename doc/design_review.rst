@@ -224,3 +224,173 @@ from runs of the extracted group 0 unless the table says otherwise.
      - project row ``ref_centring`` on ``benches/read.sp`` at every corner.
        The schematic groups meet it, the drawn group does not (design note
        5.9), and the row stands in ``signoff/pending``
+
+4. Review of the built macro
+============================
+
+The macro with group 0 drawn was read as a whole, from its clean-clone CI
+run to the layout, the model, the sequencer's flow and the planted faults.
+The table below lists what was shown and how the design now answers it.
+Findings marked as later work are not taken up by the present design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 27 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - SPLIT and SAE waited for RD2, so the sequencer's clock-to-output lay
+       in the sense delay, and the benches took 1.30 ns for it where the
+       flow's static timing gives 2.97 ns.
+     - the sense delay row rested on an unproven figure
+     - SPLIT is CLK RD1N, armed half a clock ahead, so the sense edge reaches
+       SPLIT and SAE through phase_gen alone. The d_cosim wrapper and the
+       column bench's sources take each output's larger slow figure, the
+       flow's (design note 7.5).
+     - ``benches/column.sp``, rows ``column_sense_delay`` and
+       ``column_sense_delay_fast`` (100 samples at slow); ``benches/read.sp``
+       at every corner
+   * - G2
+     - At slow a 1 read took 2.37 ns from SAE to OUT and 2.33 ns more to
+       DOUT, and 16.9 ns in all at 1.4 V.
+     - erodes the sense delay, blocks a 1.4 V mode
+     - Wider low-threshold tail and cross-coupled PMOS, output latch set and
+       clear sized for a trip near half supply and placed beside the sense
+       amplifier, only the isolation device of the DOUT driver high-Vt. The
+       pair stays on VDDG, because a pair in its own well on TAIL was slower
+       (design notes 1.8 to 1.11).
+     - ``benches/column.sp`` steps ``t_sae_out`` and ``t_out_dout``; stretch
+       row ``column_sense_delay_low_supply``
+   * - G3
+     - Group 0 took 4,521 um2, so four groups alone were larger than the flop
+       table that the macro replaces.
+     - the product's purpose
+     - One script draws every group as a compact strip (layout section of
+       the datasheet). The strip misses its 500 um2 aim.
+     - ``group_slice_gN.area_um2`` of each strip's LVS; the aim stands in
+       ``signoff/pending``
+   * - G4
+     - Bit-line pads faced the GBL pad in the select rows, and CS0R carried
+       more wire than CS0D, so REF sat 4.8 to 6.1% high.
+     - misses the project's 2% row
+     - No bit-line pad faces another column's GBL pad, and the dummy side
+       repeats the data side's track order.
+     - row ``ref_centring`` on ``benches/read.sp`` with four extracted groups
+   * - G5
+     - Groups 1 to 3 carried estimates instead of their layout.
+     - three bits rested on estimates
+     - All four groups are drawn by ``layout/group_slice.tcl`` and extracted
+       in every bench that holds them.
+     - ``signoff/group_slice_g0.toml`` to ``g3.toml`` (DRC, LVS, read row);
+       ``benches/read.sp``
+   * - G6
+     - The model is judged on the reads that calibrate it.
+     - model agreement is a consistency check
+     - Later work.
+     - not covered yet
+   * - G7
+     - A missing first precharge still read right in the order 0, 1, 1, 0.
+     - a missing precharge went unseen
+     - The column bench reads 1, 0, 1, 0. Both margins are held, and the
+       sense delay comes from the time DOUT spends wrong, so a misread keeps
+       its figures.
+     - rows ``column_read``, ``column_margin_one``, ``column_margin_zero``
+   * - G8
+     - The offset bench decided nothing at 1.4 V, slow.
+     - no offset figure at the stretch supply
+     - The bench uses the read's SAE window, takes its common mode as a
+       parameter and prints the decision time. The 1.4 V record is in design
+       note 1.11.
+     - ``benches/sa_offset.sp`` (row ``sa_offset_sigma`` at 0.4 V)
+   * - G9
+     - DOUT is driven high while CLAMP is low with VDDG down at power-on.
+     - undefined outputs at power-on
+     - Later work.
+     - not covered yet
+   * - G10
+     - 8.14 pJ a read with the sequencer.
+     - the product's energy
+     - Later work (periphery energy).
+     - not covered yet
+   * - G11
+     - The frame comparison mixed Liberty and ngspice leakage.
+     - the datasheet's comparison
+     - Later work.
+     - not covered yet
+   * - G12
+     - The flow set no minimum output delay and one duty cycle.
+     - timing unproven at the analog inputs
+     - Minimum output delays from phase_gen's clock buffers, the 55% low
+       half for RD1N and the 45% high half for RD2 (design notes 7.7 and
+       7.8). Corner parasitics are later work.
+     - ``flow`` bench, slack rows
+   * - G13
+     - The layout fault was caught only through a lost port label, and the
+       circuit fault's text described its mechanism backwards.
+     - weak planted faults
+     - ``fault_layout`` swaps the CSEL1 and CSEL2 gates, which LVS finds by
+       its nets. ``fault_circuit``'s text gives the simulated mechanism, and
+       its row fails on two misreads.
+     - ``[[fault]]`` entries of ``signoff/group_slice_g0.toml`` and
+       ``signoff/tahsel.toml``
+   * - G14
+     - Magic put 339.5 um2 of tap area on one replica PMOS.
+     - standby figure
+     - Taps are small and apart from the devices. Magic still merges the
+       two VSS terminals of each replica gate and reports their shared
+       junction on one of them (design note 5.7).
+     - ``benches/powerdown.sp`` at fast
+
+5. Review of the plan beyond the specification
+==============================================
+
+Section 10 of the plan (armed sense edge, compact floorplan, energy,
+charge-recycling decoder and views) was reviewed by reading and hand
+calculation before the group was redesigned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 27 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A faster pair at the same offset needs four times the gate area on
+       five nodes of each group.
+     - breaks the energy budget, erodes margin_zero
+     - The pair was not grown. Its two fingers hold 0.7% more gate charge,
+       and the share networks' energy at tt rose 0.15% (design note 1.8).
+     - ``benches/column.sp`` margins; ``make energy``
+   * - P2
+     - With the flow's 2.97 ns for RD1, PRE's CS0 precharge after the reset
+       shrinks, and a half-clock constraint would let RD1 come late.
+     - breaks the precharge and word-line budgets
+     - RD1, RD2 and RA are held to 3 ns, which leaves 4.79 ns of CS0
+       precharge at 45% duty, slow. RD1N is timed against the 55% low half
+       with a minimum delay.
+     - ``flow`` bench; column bench at 45% and 55% duty (``make crossings``)
+   * - P3
+     - The same chain that makes CLK to SPLIT short at slow leaves too small
+       a SHARE to SPLIT gap at fast.
+     - erodes margin_one and REF centring
+     - SPLIT's delay is one long NMOS pull-down, about 1.5 times slower at
+       slow than at fast (design note 3.9).
+     - ``gap_share_split_ns`` of ``benches/column.sp`` and
+       ``benches/read.sp`` at every corner
+   * - P4
+     - phase_gen's own switch gates leave a 1.2 pJ budget below its floor.
+     - breaks a budget
+     - Later work (budget 1.6 pJ).
+     - not covered yet
+   * - P5
+     - The reservoir decoder saves at most 38 fJ a read at 16 columns.
+     - the customer's feature shows a loss
+     - Later work.
+     - not covered yet

@@ -79,7 +79,7 @@ set SHARE {
     {share_n RMCHG nfet_01v8     2    0.5  VDDG CS0PRE CS0R}
     {share_n RMSN  nfet_01v8_lvt 0.42 0.15 CS0R SHARE  GBLR}
     {share_n MSNS  nfet_01v8_lvt 0.42 0.15 CS0R SPLIT  CS1R}
-    {share_n MDIS  nfet_01v8     0.42 0.15 CS1R CS0RST VSS}
+    {share_n MDIS  nfet_01v8     0.42 0.15 CS1R CS0PRE VSS}
     {share_p MSPS  pfet_01v8_lvt 0.42 0.35 CS0R SPLITB CS1R}
     {share_p MPRE  pfet_01v8     0.5  0.15 {VDDG GBL} PREB VDDG}
     {share_p MSP   pfet_01v8_lvt 0.42 0.35 GBL  SHAREB CS0D}

@@ -15,10 +15,10 @@
 * Phase lines
 * -----------------------------------------------------------------------------
 
-* CS0RST, CS1R discharge, per group
-XMDIS1     VSS  CS0RST VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMDIS2     VSS  CS0RST VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMDIS3     VSS  CS0RST VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* CS0PRE, CS1R discharge, per group
+XMDIS1     VSS  CS0PRE VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMDIS2     VSS  CS0PRE VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMDIS3     VSS  CS0PRE VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * bit-line discharge, per group and column
 XMDIS0_1   VSS  CSELB0 VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -175,5 +175,30 @@ XMCLR3     VSS  CLAMPD VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.
 XMISO1     VDD  CLAMPD VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 XMISO2     VDD  CLAMPD VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 XMISO3     VDD  CLAMPD VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+
+* -----------------------------------------------------------------------------
+* Wire of three strips
+* -----------------------------------------------------------------------------
+
+* Three times each line's wire in the extracted group 1 strip, coupling
+* included, so the phase lines see the metal of the groups left out.
+
+CwirePREB   PREB   VSS 13.4f
+CwireCS0RST CS0RST VSS 12.6f
+CwireCS0PRE CS0PRE VSS 15.7f
+CwireSHARE  SHARE  VSS 24.6f
+CwireSHAREB SHAREB VSS 43.2f
+CwireCSEL0  CSEL0  VSS 12f
+CwireCSEL1  CSEL1  VSS 11.8f
+CwireCSEL2  CSEL2  VSS 11.5f
+CwireCSEL3  CSEL3  VSS 11.3f
+CwireCSELB0 CSELB0 VSS 25.6f
+CwireCSELB1 CSELB1 VSS 28.2f
+CwireCSELB2 CSELB2 VSS 27.8f
+CwireCSELB3 CSELB3 VSS 24.5f
+CwireSPLIT  SPLIT  VSS 9.1f
+CwireSPLITB SPLITB VSS 9.9f
+CwireSAE    SAE    VSS 30.2f
+CwireCLAMPD CLAMPD VSS 69.9f
 
 .ends group_load

@@ -35,10 +35,11 @@ Xselect DBL VSS VSS VSS GBLR SHARE VSS VSS VSS SHAREB VDDG VDDG VDDG CLAMPD
 Xshare GBLR CS0R PREB CS0RST CS0PRE SHARE SHAREB CLAMPD VDDG VSS share_network
 
 * CS1 and its discharge
-* CS1R is discharged during the CS0 reset. The device is minimum size because
-* the channel charge it leaves on CS1R when CS0RST falls pulls REF down.
+* CS1R is held at ground while CS0D and CS0R charge, because CS0D's rise
+* couples into CS1R and would lift REF. The device is minimum size because
+* the channel charge it leaves on CS1R when CS0PRE falls pulls REF down.
 XCCS1  CS1R VSS              sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5
-XMDIS  CS1R CS0RST VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIS  CS1R CS0PRE VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CS1R carries a tied-off copy of every device on CS0R, so that the split
 * halves V_CS. XMDIS and XMDRST together copy the reset device. The PMOS copy

@@ -29,14 +29,15 @@ SOURCE_PERIMETER = 0.82
 DIODE_AREA = 0.2025
 DIODE_PERIMETER = 1.8
 
-# Wire estimates of a schematic-only group, F, from the extracted group 0
-# (total wiring capacitance of each net). The drawn group takes its wiring
-# from extraction, so its leaf blocks and its own slice carry none.
+# Wire estimates of a schematic-only group, F, from the extracted group strip
+# (total wiring capacitance of each net, coupling included). A drawn group
+# takes its wiring from extraction, so its leaf blocks and its own slice carry
+# none, and word_load takes the word-line figure for each group it stands for.
 WIRE_LOADS = (
-    [(f"BL{column}", "15f") for column in range(4)]
-    + [(f"WL{row}", "5f") for row in range(ROWS)]
-    + [("GBL", "25f"), ("GBLR", "26f"), ("DBL", "15f"), ("CS0D", "14f"), ("CS0R", "18f"), ("CS1R", "18f"),
-       ("OUT", "15f"), ("OUTB", "15f"), ("DOUT", "5f")]
+    [(f"BL{column}", "12f") for column in range(4)]
+    + [(f"WL{row}", "3.5f") for row in range(ROWS)]
+    + [("GBL", "22f"), ("GBLR", "22f"), ("DBL", "12f"), ("CS0D", "17f"), ("CS0R", "17f"), ("CS1R", "19f"),
+       ("OUT", "10f"), ("OUTB", "10f"), ("DOUT", "5f")]
 )
 DRAWN_GROUPS = (0, 1, 2, 3)
 
