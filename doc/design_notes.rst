@@ -528,6 +528,37 @@ The GBLR replica gates moved next to the GBLR strap and the CS0R lead moved
 inwards, so GBL and GBLR carry 21.6 and 22.0 fF and CS0D and CS0R 17.1 and
 16.9 fF of extracted wire (review finding G4).
 
+5.11 CS1R wire and coupling
+---------------------------
+CS1R floats from the end of CS0PRE until SPLIT, so the split halves V_CS only
+when CS1R carries the same wire as CS0R and no net that moves during share
+couples into it. CS1R's capacitor sat in the left column below CS0D's, with
+its lead and strap 1.65 um from CS0D's, and REF sat 2.5 to 4.5% below half of
+V_CS. CS1R's capacitor now sits below CS0R's, set in from the right column,
+and its lead and strap run 1 um inside CS0R's. CS1R takes the outer pad track
+of both share rows. A VSS line on metal4 beside CS0D's lead screens CS1R and
+gives CS0D the neighbour that CS1R's lead gave it before, and a metal4 patch
+over the VSS plate, joined to CS1R's top plate, trims CS1R's wire to CS0R's.
+
+The table below gives the extracted wire (coupling included) and each net's
+coupling to CS1R. The four groups agree to 0.01 fF.
+
+====  ================  ===============  ===================  ==================
+Net   Wire before (fF)  Wire after (fF)  To CS1R before (fF)  To CS1R after (fF)
+====  ================  ===============  ===================  ==================
+CS0D  17.08             18.46            3.31                 0.42
+CS0R  16.85             18.79            2.04                 4.35
+CS1R  19.09             18.79
+GBL   21.55             21.57            0.77                 0.48
+GBLR  21.97             21.94            0.70                 0.46
+BL3                                      0.03                 0.54
+====  ================  ===============  ===================  ==================
+
+CS0R moves from its precharge level to V_CS during share while CS1R floats,
+so the larger coupling between them still reaches CS1R, and BL3 now couples
+more than the other bit lines. REF has not been simulated on the new
+extraction yet.
+
 6. Model
 ========
 

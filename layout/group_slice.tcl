@@ -145,12 +145,16 @@ set OUTPUT_LATCH {
 }
 
 # Pad tracks of a row in this order where given (otherwise as they come):
-# GBL keeps clear of the bit-line tracks, behind a VSS track in sel_p.
+# GBL keeps clear of the bit-line tracks, behind a VSS track in sel_p. CS1R
+# takes the outer track of the share rows, away from GBL, GBLR and CS0D,
+# because their swing during share would reach it while it floats.
 array set PAD_ORDER {
-    sel_n {BL0 BL1 BL2 BL3 GBL}
-    sel_p {GBL VSS BL0 BL1 BL2 BL3 DBL GBLR}
-    sa_lp {OUTB OUT XP XN QM QBM TAIL}
-    sa_n  {OUTB OUT XP Q QB XN}
+    sel_n   {BL0 BL1 BL2 BL3 GBL}
+    sel_p   {GBL VSS BL0 BL1 BL2 BL3 DBL GBLR}
+    share_n {CS1R GBL CS0D VDDG CS0R GBLR}
+    share_p {CS0R GBL CS0D GBLR VSS CS1R}
+    sa_lp   {OUTB OUT XP XN QM QBM TAIL}
+    sa_n    {OUTB OUT XP Q QB XN}
 }
 
 # Gate tracks of a row from the top, where given. OUT and OUTB keep to the
@@ -599,24 +603,39 @@ proc array_block {top words group} {
 # -----------------------------------------------------------------------------
 
 # The five MIM capacitors lie over the array, which has no metal3: two
-# columns, GBL and GBLR on top, then CS0D and CS0R, then CS1R. Their bottom
-# plates are one metal3 plate on VSS that reaches down to the tap line's
-# landing. Each top plate leaves on metal4, outwards to a channel at the strip
-# edge or straight down, and runs down over the rows to the top of its strap,
-# which starts at its net's highest track: so no capacitor strap runs beside
-# the bit lines. Each entry: {net column row lead_x} with lead_x from XL.
+# columns, GBL and GBLR on top, then CS0D and CS0R, then CS1R set in from the
+# right column so that CS0R's lead passes beside it. Their bottom plates are
+# one metal3 plate on VSS that reaches down to the tap line's landing. Each
+# top plate leaves on metal4, outwards to a channel at the strip edge or
+# straight down, and runs down over the rows to the top of its strap, which
+# starts at its net's highest track: so no capacitor strap runs beside the bit
+# lines. Each entry: {net column row lead_x} with lead_x from XL.
 set CAP_LEFT  [expr {$XL + 4.1}]
 set CAP_RIGHT [expr {$XL + 8.0}]
+set CAP_INNER [expr {$XL + 7.1}]
 set CAPS {
     {GBL  left  0 0.45}
     {GBLR right 0 11.25}
     {CS0D left  1 1.25}
     {CS0R right 1 8.5}
-    {CS1R left  2 2.9}
+    {CS1R inner 2 7.5}
+}
+
+# CS0D's lead has GBL's on one side, and CS0R's has CS1R's. A VSS line on
+# metal4 from the plate gives CS0D a neighbour of its own and screens CS1R
+# from it. A metal4 patch over the plate, joined to CS1R's top plate, brings
+# CS1R's wire up to CS0R's, so that the split halves V_CS. Shields are
+# {x y x y ...} from a via on the plate at the first point, trims are
+# rectangles {x1 y1 x2 y2}, with x from XL.
+set SHIELDS {
+    {2.05 -9.0 1.85 -9.0 1.85 -43.9}
+}
+set TRIMS {
+    {2.75 -9.0 5.0 -12.9}
 }
 
 proc capacitors {} {
-    global CAPS CAP_LEFT CAP_RIGHT XL TAP_X tracks landings
+    global CAPS CAP_LEFT CAP_RIGHT CAP_INNER SHIELDS TRIMS XL TAP_X tracks landings
     set cap [kit_cell cap_mim_m3_1 w 3.5 l 3.5]
     set bottom 0
     foreach entry $CAPS {
@@ -625,8 +644,8 @@ proc capacitors {} {
         set bottom [expr {min($bottom, $y - 1.95)}]
         set x [expr {$XL + $dx}]
         # the top plate is the left part of the cell, or the right when flipped
-        if {$column eq "left"} {
-            set cx $CAP_LEFT
+        if {$column ne "right"} {
+            set cx [expr {$column eq "left" ? $CAP_LEFT : $CAP_INNER}]
             put $cap $cx $y
             set plate [expr {$cx - 1.0}]
         } else {
@@ -645,6 +664,20 @@ proc capacitors {} {
         fix_strap $net $x
     }
     rect metal3 [expr {$CAP_LEFT - 2.68}] $bottom [expr {$CAP_RIGHT + 2.68}] -0.3
+    foreach shield $SHIELDS {
+        set points {}
+        foreach {dx y} $shield {
+            lappend points [expr {$XL + $dx}] $y
+        }
+        via3 {*}[lrange $points 0 1]
+        foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+            rect metal4 [expr {min($x1, $x2) - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {max($y1, $y2) + 0.15}]
+        }
+    }
+    foreach trim $TRIMS {
+        lassign $trim dx1 y1 dx2 y2
+        rect metal4 [expr {$XL + $dx1}] $y1 [expr {$XL + $dx2}] $y2
+    }
     set land [lindex [lsearch -inline -index 0 $landings(VSS) pad] 1]
     rect metal3 [expr {$TAP_X - 0.2}] $land [expr {$TAP_X + 0.2}] $bottom
 }
