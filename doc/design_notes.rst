@@ -216,6 +216,17 @@ so against a data column with 15 present cells REF lies 3.1% (slow) to 4.3%
 costs about 25 mV of a 500 mV margin and is left as it is. Eight off
 transistors in the dummy column would centre it to within 2.4%.
 
+2.7 CS1R lifted while CS0 charged
+---------------------------------
+When PRE left the group, the CS1R discharge moved to CS0RST, the first
+1.5 ns of the precharge. CS1R then floated while CS0D and CS0R charged to
+V_S0, and their extracted coupling into it (3.3 and 2.0 fF) lifted it by about
+70 mV, so REF sat 5 to 7.3% above half of V_CS (read bench at slow, four
+groups extracted). The discharge now takes its gate from CS0PRE, so CS1R is
+held at ground until the precharge ends, as it was under PRE. The device
+stays minimum size for its channel charge when CS0PRE falls. REF then sat
+2.5 to 4.5% low on column 0, from CS1R's wire (note 5.11).
+
 3. Control and supply
 =====================
 
