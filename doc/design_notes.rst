@@ -567,8 +567,15 @@ BL3                                      0.03                 0.54
 
 CS0R moves from its precharge level to V_CS during share while CS1R floats,
 so the larger coupling between them still reaches CS1R, and BL3 now couples
-more than the other bit lines. REF has not been simulated on the new
-extraction yet.
+more than the other bit lines. The read bench with the four groups extracted
+gives a worst REF error of 1.52% at tt, 1.82% at slow and 2.10% at fast. The
+error now follows the column. Column 1, whose fifteen absent cells give the
+lightest bit line and so the highest V_CS, sits 1.7 to 2.1% low at fast, and
+column 3 sits 1.8% high at slow, lifted through its bit line's coupling to
+CS1R during share. The project's 2% row is therefore still missed at fast,
+and the 16 columns span about 2.5% at each corner, so a centre shift alone
+cannot close it. The dummy column's load would have to track the extreme
+columns more closely, and CS1R's lead must leave BL3.
 
 6. Model
 ========

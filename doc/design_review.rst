@@ -277,9 +277,12 @@ Findings marked as later work are not taken up by the present design.
      - Bit-line pads faced the GBL pad in the select rows, and CS0R carried
        more wire than CS0D, so REF sat 4.8 to 6.1% high.
      - misses the project's 2% row
-     - No bit-line pad faces another column's GBL pad, and the dummy side
-       repeats the data side's track order.
-     - row ``ref_centring`` on ``benches/read.sp`` with four extracted groups
+     - No bit-line pad faces another column's GBL pad, the dummy side
+       repeats the data side's track order, and CS1R's capacitor, lead and
+       tracks sit beside CS0R's with a trim patch that matches their wire.
+     - row ``ref_centring`` on ``benches/read.sp`` with four extracted groups,
+       met at tt and slow, missed at fast (2.10%) and listed in
+       ``signoff/pending`` (design notes 2.7 and 5.11)
    * - G5
      - Groups 1 to 3 carried estimates instead of their layout.
      - three bits rested on estimates
