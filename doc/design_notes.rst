@@ -318,6 +318,13 @@ it directly. The first clock inverter is twice as wide, so SHARE turns off
 0.12 ns sooner. CLK to SPLIT is 0.94 ns at slow, and the gap is 0.50 ns at
 slow, 0.29 ns at tt and 0.23 ns at fast.
 
+These gaps come from the column bench, whose SHARE line carries the other
+groups as lumped load. The read bench with the four groups extracted gives
+0.46 ns at slow, 0.25 ns at tt and 0.19 ns at fast, so the gap at fast falls
+7 ps short of its 200 ps budget. No read misses there (REF 2.10% from half of
+V_CS at worst), and an interlock of SPLIT on SHARE taken at the line's far end
+is the fix that remains.
+
 3.10 Split not settled at SAE
 -----------------------------
 With SPLIT to SAE cut to 1.0 ns at slow, CS0R and CS1R were still 10 mV apart
