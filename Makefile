@@ -54,10 +54,10 @@ build/gds/group_slice_g%.gds: layout/group_slice.tcl $(CONTENTS)
 	GROUP=$* CONTENTS=$(CONTENTS) magic -dnull -noconsole -rcfile $(MAGICRC) layout/group_slice.tcl < /dev/null > build/gds/group_slice_g$*.log 2>&1
 	test -f $@
 
-layout-png: doc/group_slice_g0_layout.png
+layout-png: doc/group_strips_layout.png
 
-doc/group_slice_g0_layout.png: build/gds/group_slice_g0.gds doc/plot_layout.py
-	$(KLAYOUT_PYTHON) doc/plot_layout.py $< $@
+doc/group_strips_layout.png: $(foreach g,$(GROUPS),build/gds/group_slice_g$(g).gds) doc/plot_layout.py
+	$(KLAYOUT_PYTHON) doc/plot_layout.py $@ $(foreach g,$(GROUPS),build/gds/group_slice_g$(g).gds)
 
 # ---------------------------------------------------------------- main job and tests
 read: deps all

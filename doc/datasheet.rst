@@ -592,12 +592,12 @@ every group, so that four strips abut. A strip holds the 64 cells of one
 group with the dummy column, the five MIM capacitors over the array, then
 the column selects, the share network and reference, the sense amplifier
 with its replica gates and the output latch, whose set and clear inputs sit
-in the sense amplifier's last two rows. Group 0 is shown below. The
-decoder, the phase generator, the header and the sequencer are not drawn
-yet.
+in the sense amplifier's last two rows. The four strips are shown below,
+abutted as in the macro. The decoder, the phase generator, the header and
+the sequencer are not drawn yet.
 
-.. image:: group_slice_g0_layout.png
-   :width: 40%
+.. image:: group_strips_layout.png
+   :width: 60%
 
 8. Not met
 ==========

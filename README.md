@@ -122,7 +122,8 @@ clock and are sampled at the rising edge of CLK.
 
 A read takes two clocks. RD and A are sampled at the first edge, the bit lines
 are precharged while CLK is high and shared while it is low, and the second
-edge splits the reference and fires the sense amplifiers. Reads can follow each
+edge splits the reference and fires the sense amplifiers, through the clock
+alone because the split is armed half a clock ahead. Reads can follow each
 other on every second edge. After the wake edge the sequencer spends two clocks
 with the header on (the first with the clamps still on), so the first read is
 sampled at the second edge after the wake edge and its data is out before the
@@ -153,8 +154,8 @@ make test      # installs the Python packages and passes the tests
 because the power-down, power and energy benches simulate its routed gates.
 Single benches run with `make column`, `make sa-offset`, `make powerdown`,
 `make logic` and `make flow`, and the whole sign-off with `make signoff`.
-`make layout` draws group 0 into `build/gds/` and `make layout-png` redraws
-the layout plot. CI runs `.ci/run`, which installs what it uses, builds
+`make layout` draws the four group strips into `build/gds/` and
+`make layout-png` redraws the layout plot. CI runs `.ci/run`, which installs what it uses, builds
 everything from source, runs `make test` and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`, the list of every
 row and part of the specification not yet met or built.
@@ -174,13 +175,13 @@ Table 3 lists the project's folders.
 
 | Path | Contents |
 |---|---|
-| `netlist/` | one SPICE subcircuit a block; `array_slice_gN` and `group_slice_gN` are written by `tahsel/array.py` from the contents file; `group_load` stands for groups 1 to 3 in the column bench; `fullswing_*` is the full-swing read of the energy comparison |
+| `netlist/` | one SPICE subcircuit a block; `array_slice_gN`, `group_slice_gN` and `word_load_gN` are written by `tahsel/array.py` from the contents file; `group_load` and `word_load_gN` stand for the other three groups in a column bench; `fullswing_*` is the full-swing read of the energy comparison |
 | `layout/group_slice.tcl` | Magic script that draws any group strip (GROUP=0..3) from the kit's device generators |
 | `rtl/tahsel_sequencer.sv` | wake and read sequencer, run in ngspice through d_cosim and taken through the flow |
 | `model/` | real-number SystemVerilog model of the read path and its drivers |
 | `logic/` | Icarus testbenches of the sequencer around the model, and its reset test |
 | `flow/` | OpenROAD flow settings, constraints and scripts of the sequencer |
-| `benches/` | ngspice decks; the `*_stimulus.spice` files are written by `tahsel/stimulus.py` |
+| `benches/` | ngspice decks; the `*_stimulus.spice` files are written by `tahsel/stimulus.py`, and `column_g1.sp` to `column_g3.sp` with their sources by `tahsel/column_decks.py` from `column.sp` |
 | `tahsel/` | contents reader, netlist and stimulus generators, measurements, the model and logic benches, the flow's figures and the gate netlist converter |
 | `tests/` | pytest tests; `tests/cases/` holds the contents file and test inputs; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configurations of the macro (kind models) and of the four drawn group strips (kind analog, their shared part in `signoff/common/group_slice.toml`), the specification's limits and the pending list |
