@@ -110,7 +110,9 @@ A read takes two clocks. RD and A are sampled at the first rising edge (the
 READ1 edge). The bit lines are discharged and Ccol and CS0 precharged while
 CLK is high, and the charge is shared while it is low. The second rising edge
 (the sense edge) splits the reference and fires the sense amplifiers, and
-DOUT is valid within 10 ns of it. Reads can follow each other on every second
+DOUT is valid within 10 ns of it. The split is armed half a clock ahead by
+the falling-edge copy RD1N, so the sense edge reaches SPLIT and SAE through
+the phase generator alone. Reads can follow each other on every second
 edge. After the wake edge the sequencer spends two clocks with the header on,
 the first with the clamps still on, so the first read is sampled at the second
 edge after the wake edge and its data is out before the fourth.
@@ -605,12 +607,14 @@ the sequencer are not drawn yet.
 The items below are open, and each stands in ``signoff/pending`` or is
 written here.
 
-- REF sits 4.8% (slow) to 6.1% (fast) above half of V_CS on the drawn group,
-  against the project's 2% (row ``ref_centring``). Groups 1 to 3 are within
-  1.1%, and the margins stay above 430 mV. The selected bit line couples
-  0.31 to 2.22 fF to GBL in the drawn group and kicks it down when it is
-  discharged after share, and the dummy side's CS0R carries more wire than
-  CS0D. A re-route of group 0 is needed (design note 5.9).
+- REF sits within 1.52% (tt) and 1.82% (slow) of half of V_CS, but 2.10%
+  below it at fast, against the project's 2% (row ``ref_centring``). The error
+  follows the column: column 1, with fifteen absent cells, is the lowest, and
+  column 3 the highest through its bit line's coupling to CS1R (design notes
+  2.7 and 5.11). The margins stay above 420 mV.
+- Each group strip takes 1,090 um2 against an aim of 500 um2 (section 7).
+- The SHARE to SPLIT gap at fast is 0.19 ns in the whole macro, 7 ps short of
+  its 200 ps budget (design note 3.9).
 - The phase generator takes more than twice its energy budget (design note
   3.7).
 - The model's records (margin and energy against rows) and the energy benches
