@@ -269,8 +269,11 @@ def charge_curves(figures, vdd):
 
 
 def charge_at(curve, volts):
+    """Charge at a level, by the curve's segments. A level up to one step below
+    its start (CS1R a few mV below ground once its discharge lets go) takes the
+    first segment's slope."""
     levels, charge = curve
-    if not levels[0] - 1e-9 <= volts <= levels[-1] + 1e-9:
+    if not 2 * levels[0] - levels[1] - 1e-9 <= volts <= levels[-1] + 1e-9:
         raise BenchError(f"{volts:.3f} V lies outside the charge run")
     for index in range(1, len(levels)):
         if volts <= levels[index] or index == len(levels) - 1:

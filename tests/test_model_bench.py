@@ -74,6 +74,16 @@ def test_share_level_weights_each_start_by_its_capacitance():
 def test_level_outside_the_ramp_fails():
     with pytest.raises(BenchError):
         model_spice.capacitance(linear_curve(50e-15), 0.5, 2.5)
+    with pytest.raises(BenchError):
+        model_spice.capacitance(linear_curve(50e-15), -0.5, 1.0)
+
+
+def test_level_just_below_ground_takes_the_first_slope():
+    levels, charge = linear_curve(50e-15)
+    curve = (levels, [value * (1 + 0.5 * index) for index, value in enumerate(charge)])
+    first = (curve[1][1] - curve[1][0]) / (levels[1] - levels[0])
+    assert model_spice.charge_at(curve, -0.009) == pytest.approx(-0.009 * first)
+    assert model_spice.charge_at(curve, -0.009) < 0
 
 
 def test_charge_curves_take_the_sign_of_the_source_current():
