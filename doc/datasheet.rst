@@ -194,9 +194,9 @@ kit's resistors and capacitors.
 -----------
 
 The table below gives the figures of one whole CI run (``.ci/run`` on a clean
-clone with an empty HOME, 2026-12-23, commit a44c9db, 1097 s on 8 cores). Group 0 is the drawn layout,
-extracted by ``signoff`` (capacitance only), in every transistor bench.
-Groups 1 to 3, the decoder, the phase generator and the header are
+clone with an empty HOME, 2026-12-23, commit 6a3d30e, on 8 cores). The four
+groups are drawn and extracted by ``signoff`` (capacitance only) in every
+transistor bench. The decoder, the phase generator and the header are
 schematics with estimated wire loads, and the sequencer runs in d_cosim in
 the read bench. The source column gives what each figure was simulated on.
 
@@ -217,21 +217,21 @@ the read bench. The source column gives what each figure was simulated on.
      - read, extracted
    * - sense edge to valid DOUT, worst read and bit (ns)
      - at most 10
-     - 3.60
-     - 8.25
-     - 3.13
+     - 2.41
+     - 4.99
+     - 1.88
      - read, extracted
    * - GBL above REF at SAE, worst 1 read (mV)
      - at least 120
-     - 532
-     - 434
-     - 573
+     - 561
+     - 451
+     - 604
      - read, extracted
    * - REF above GBL at SAE, worst 0 read (mV)
      - at least 120
-     - 581
-     - 470
-     - 629
+     - 516
+     - 426
+     - 538
      - read, extracted
    * - wake edge to the first valid DOUT (clocks)
      - at most 4
@@ -241,31 +241,37 @@ the read bench. The source column gives what each figure was simulated on.
      - read, extracted
    * - PD pin released 5 ns before an edge, to valid DOUT (ns)
      -
-     - 68.6
-     - 73.2
-     - 68.0
+     - 67.0
+     - 69.9
+     - 66.6
      - read, extracted
    * - PD pin released 1 ns after an edge, to valid DOUT (ns)
      -
-     - 82.6
-     - 87.3
-     - 82.0
+     - 81.0
+     - 83.9
+     - 80.6
      - read, extracted
    * - REF against half of V_CS, worst 1 read (%)
      - at most 2 (project)
-     - 5.2
-     - 4.8
-     - 6.1
+     - 1.52
+     - 1.82
+     - 2.10
+     - read, extracted
+   * - SHARE low to SPLIT high, smallest (ns)
+     -
+     - 0.25
+     - 0.46
+     - 0.19
      - read, extracted
    * - supply power reading continuously, sequencer in d_cosim (uW)
      - at most 250 at tt
-     - 153.7
-     - 101.9
-     - 206.1
+     - 168.1
+     - 110.2
+     - 230.8
      - read, extracted
    * - supply power with the routed sequencer, 16 reads (uW)
      - at most 250 at tt (project)
-     - 218.7
+     - 233.4
      -
      -
      - read_power, extracted
@@ -279,11 +285,11 @@ the read bench. The source column gives what each figure was simulated on.
      -
      -
      -
-     - 14.6
+     - 15.1
      - powerdown, extracted
    * - sense amplifier offset sigma, 100 samples (mV)
      - at most 10
-     - 6.78
+     - 6.74
      -
      -
      - sa_offset, schematic
@@ -294,9 +300,9 @@ the read bench. The source column gives what each figure was simulated on.
      -
      - column, extracted
    * - sense delay of one column, worst of 100 samples (ns)
-     - at most 10 (project)
+     - at most 6 (project)
      -
-     - 9.28
+     - 5.26
      -
      - column, extracted
    * - misreads of one column, 100 samples, 1.4 V (stretch)
@@ -305,17 +311,23 @@ the read bench. The source column gives what each figure was simulated on.
      - 0
      -
      - column, extracted
+   * - sense delay of one column at 1.4 V, worst of 100 samples (ns)
+     - at most 10 (stretch)
+     -
+     - 8.41
+     -
+     - column, extracted
    * - BL, GBL and CS0 spread at the end of share (mV)
      - at most 10 (project)
      -
-     - 1.20
+     - 7.79
      -
      - column, extracted
    * - model against transistors, sense difference, worst of 8 reads (mV)
      - at most 15
-     - 7.96
-     - 3.91
-     - 7.13
+     - 3.32
+     - 2.51
+     - 2.64
      - model bench, extracted
    * - smallest MIM capacitor of group 0 (fF)
      - at least 20 (project)
@@ -338,9 +350,8 @@ violation, with set-up and hold slack of 0.030 ns and 0.344 ns at the slow
 library and 1.695 ns and 0.059 ns at the fast one. Every planted fault was
 caught.
 
-At 1.4 V every column sample still read correctly, but the slowest took
-16.9 ns from the sense edge to DOUT. The stretch row holds because SAE is held
-to the next rising edge, and the 10 ns sense delay is not met there.
+At 1.4 V every column sample read correctly, and the slowest took 8.41 ns
+from the sense edge to DOUT, inside the 10 ns aim of that supply.
 
 5.3 Crossings
 -------------

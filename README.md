@@ -53,36 +53,42 @@ The block diagram below shows one group and the shared periphery.
 ## 2. Results
 
 Table 1 gives the figures of one whole run of `.ci/run` on a clean clone with
-an empty HOME (2026-12-23, commit a44c9db, 1097 s on 8 cores). Group 0 is
-the drawn layout in every transistor bench, as the netlist that `signoff` extracts from it (capacitance
-only). Groups 1 to 3 and the periphery are schematics, and groups 1 to 3 carry
-wire estimates taken from the extracted group 0. `signoff` labels these rows
-"on the schematic", while its notes name every block simulated from its SPICE
-netlist, and group 0 is not among them. The read bench runs the sequencer as
-logic in d_cosim, with the clock-to-output of its routed gates. The corners
-are tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C, high R and C) and fast (ff,
-1.95 V, 85 C, low R and C). The datasheet (`doc/datasheet.rst`) gives the
-energy, the model's records and the crossings as well.
+an empty HOME (2026-12-23, commit 6a3d30e, on 8 cores). The four groups are
+drawn, and every transistor bench simulates the netlists that `signoff`
+extracts from them (capacitance only). The decoder, the phase generator and
+the header are schematics with estimated wire loads, and a column bench
+holds one extracted group with the other three as the gate and extracted
+wire load of their lines (`group_load`, `word_load_gN`). `signoff` labels the
+rows "on the schematic", while its notes name every block simulated from its
+SPICE netlist, and no group is among them. The read bench runs the sequencer
+as logic in d_cosim, with each output's slow clock-to-output from the flow's
+static timing. The corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C, high
+R and C) and fast (ff, 1.95 V, 85 C, low R and C). The datasheet
+(`doc/datasheet.rst`) gives the energy, the model's records and the crossings
+as well.
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
 | wrong bits, all 64 words of the mixed pattern | 0 | 0 | 0 | 0 | read, extracted |
-| sense edge to valid DOUT, worst read and bit (ns) | at most 10 | 3.60 | 8.25 | 3.13 | read, extracted |
-| GBL above REF at sense enable, worst 1 read (mV) | at least 120 | 532 | 434 | 573 | read, extracted |
-| REF above GBL at sense enable, worst 0 read (mV) | at least 120 | 581 | 470 | 629 | read, extracted |
+| sense edge to valid DOUT, worst read and bit (ns) | at most 10 | 2.41 | 4.99 | 1.88 | read, extracted |
+| GBL above REF at sense enable, worst 1 read (mV) | at least 120 | 561 | 451 | 604 | read, extracted |
+| REF above GBL at sense enable, worst 0 read (mV) | at least 120 | 516 | 426 | 538 | read, extracted |
 | wake edge to first valid data (clocks) | at most 4 | 4 | 4 | 4 | read, extracted |
-| PD pin released 5 ns before an edge, to valid data (ns) | | 68.6 | 73.2 | 68.0 | read, extracted |
-| REF against half of V_CS, worst 1 read (%) | at most 2 (project) | 5.2 | 4.8 | 6.1 | read, extracted |
-| supply power reading continuously, sequencer in d_cosim (uW) | at most 250 at tt | 153.7 | 101.9 | 206.1 | read, extracted |
-| supply power with the routed sequencer, 16 reads (uW) | at most 250 at tt (project) | 218.7 | | | read_power, extracted |
+| PD pin released 5 ns before an edge, to valid data (ns) | | 67.0 | 69.9 | 66.6 | read, extracted |
+| REF against half of V_CS, worst 1 read (%) | at most 2 (project) | 1.52 | 1.82 | 2.10 | read, extracted |
+| SHARE low to SPLIT high, smallest (ns) | | 0.25 | 0.46 | 0.19 | read, extracted |
+| supply power reading continuously, sequencer in d_cosim (uW) | at most 250 at tt | 168.1 | 110.2 | 230.8 | read, extracted |
+| supply power with the routed sequencer, 16 reads (uW) | at most 250 at tt (project) | 233.4 | | | read_power, extracted |
 | header current into the gated rail, down (nA) | at most 500 at fast | | | 1.73 | powerdown, extracted |
-| standby supply current, down, routed sequencer included (nA) | | | | 14.6 | powerdown, extracted |
-| sense amplifier offset sigma, 100 samples at 0.4 V (mV) | at most 10 | 6.78 | | | sa_offset, schematic |
+| standby supply current, down, routed sequencer included (nA) | | | | 15.1 | powerdown, extracted |
+| sense amplifier offset sigma, 100 samples at 0.4 V (mV) | at most 10 | 6.74 | | | sa_offset, schematic |
 | misreads of one column, 100 samples, 1.5 V | 0 | | 0 | | column, extracted |
-| sense edge to valid DOUT of one column, worst of 100 samples (ns) | at most 10 (project) | | 9.28 | | column, extracted |
+| sense edge to valid DOUT of one column, worst of 100 samples (ns) | at most 6 (project) | | 5.26 | | column, extracted |
 | misreads of one column, 100 samples, 1.4 V (stretch) | 0 | | 0 | | column, extracted |
-| BL, GBL and CS0 spread at the end of share (mV) | at most 10 (project) | | 1.20 | | column, extracted |
-| model against transistors, sense difference, worst of 8 reads (mV) | at most 15 | 7.96 | 3.91 | 7.13 | model against extracted |
+| sense edge to valid DOUT of one column at 1.4 V, worst of 100 samples (ns) | at most 10 (stretch) | | 8.41 | | column, extracted |
+| GBL above REF and REF above GBL of one column, 1 and 0 reads (mV) | at least 120 (project) | | 460, 430 | | column, extracted |
+| BL, GBL and CS0 spread at the end of share (mV) | at most 10 (project) | | 7.79 | | column, extracted |
+| model against transistors, sense difference, worst of 8 reads (mV) | at most 15 | 3.32 | 2.51 | 2.64 | model against extracted |
 | smallest MIM capacitor of group 0 (fF) | at least 20 (project) | 26.6 | 31.3 | 22.5 | model_spread, extracted |
 | CLK to RD1, RD2 and RA of the routed sequencer (ns) | at most 1.30 (project) | 0.63 | 1.27 | 0.48 | sequencer_timing, kit cells |
 | failures of the sequencer's logic bench (163 reads) | 0 | 0 | | | logic, Icarus |
@@ -91,19 +97,21 @@ energy, the model's records and the crossings as well.
 | worst set-up and hold slack, slow library, 5% derate (ns) | at least 0 | | 0.030, 0.344 | | flow, sky130hd |
 | worst set-up and hold slack, fast library, 5% derate (ns) | at least 0 | | | 1.695, 0.059 | flow, sky130hd |
 
-The REF row misses its 2% on the drawn group alone (groups 1 to 3 lie within
-1.1%), and it stands in `signoff/pending` (design note 5.9). At 1.4 V every
-column sample still reads correctly, but the slowest takes 16.9 ns from the
-sense edge to DOUT, so the stretch row holds only because SAE is held to the
-next rising edge. The locked power row is judged on the read bench, whose
-d_cosim sequencer draws no supply current, so the project row beside it adds
-the routed sequencer as kit-cell transistors (218.7 uW, of which the
-sequencer is about 65 uW). Every planted fault (`fault_circuit`,
-`fault_circuit_model`, `fault_logic` and, in the drawn configuration,
-`fault_layout`) was caught in the same run. The drawn
-configuration `signoff/group_slice_g0.toml` ends in SIGNOFF PASS in the same
-run. Group 0 is clean in the kit's KLayout deck and in Magic's full rules,
-matches its schematic in LVS, and measures 4521 um2 (39 um by 116 um).
+The REF row misses its 2% at fast (2.10% on column 1 of every group), and it
+stands in `signoff/pending` (design notes 2.7 and 5.11). The split is armed
+half a clock ahead, so no sequencer output lies in the sense path, and the
+sense edge reaches valid DOUT in 4.99 ns at slow on the whole macro, against
+8.25 ns before. The column rows at slow take the worst of 100 mismatch
+samples. The locked power row is judged on the read bench, whose d_cosim
+sequencer draws no supply current, so the project row beside it adds the
+routed sequencer as kit-cell transistors. Every planted fault
+(`fault_circuit`, `fault_circuit_model`, `fault_logic` and, in the
+configuration of group 0, `fault_layout`) was caught in the same run. The
+four strip configurations `signoff/group_slice_g0.toml` to `g3.toml` end in
+SIGNOFF PASS in the same run. Each strip is clean in the kit's KLayout deck
+and in Magic's full rules, matches its schematic in LVS, and measures
+1,090 um2 (11.7 um by 92.8 um), against 4,521 um2 for the first drawn group
+and an aim of 500 um2.
 
 ## 3. Pins
 
