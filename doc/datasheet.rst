@@ -363,6 +363,13 @@ low capacitors), and the column and read benches at slow with 45% and 55%
 duty. Every block read correctly and met its rows at every crossing, except
 that the REF error stayed above 2% (4.8% at slow with 45% duty). The tables
 are in ``doc/crossings.rst``, with the run that made them.
+These crossings were run on the earlier design with group 0 drawn alone,
+before the armed sense edge, the faster sense path and the four strips, and
+have not been run again since. The column bench at slow with 45% and 55% duty
+(``signoff sim`` with ``--at duty=0.45`` and ``0.55``) was run once on the
+armed sense edge, with group 0 as its schematic and before the faster sense
+path, without a misread, and left 4.79 ns of CS0 precharge after the reset at
+45% duty.
 
 5.4 Model
 ---------
