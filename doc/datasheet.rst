@@ -194,7 +194,7 @@ kit's resistors and capacitors.
 -----------
 
 The table below gives the figures of one whole CI run (``.ci/run`` on a clean
-clone with an empty HOME, 2026-12-23, commit 6a3d30e, on 8 cores). The four
+clone with an empty HOME, 2026-12-23, commit 6a3d30e, 823 s on 8 cores). The four
 groups are drawn and extracted by ``signoff`` (capacitance only) in every
 transistor bench. The decoder, the phase generator and the header are
 schematics with estimated wire loads, and the sequencer runs in d_cosim in

@@ -53,7 +53,7 @@ The block diagram below shows one group and the shared periphery.
 ## 2. Results
 
 Table 1 gives the figures of one whole run of `.ci/run` on a clean clone with
-an empty HOME (2026-12-23, commit 6a3d30e, on 8 cores). The four groups are
+an empty HOME (2026-12-23, commit 6a3d30e, 823 s on 8 cores). The four groups are
 drawn, and every transistor bench simulates the netlists that `signoff`
 extracts from them (capacitance only). The decoder, the phase generator and
 the header are schematics with estimated wire loads, and a column bench
@@ -108,7 +108,8 @@ routed sequencer as kit-cell transistors. Every planted fault
 (`fault_circuit`, `fault_circuit_model`, `fault_logic` and, in the
 configuration of group 0, `fault_layout`) was caught in the same run. The
 four strip configurations `signoff/group_slice_g0.toml` to `g3.toml` end in
-SIGNOFF PASS in the same run. Each strip is clean in the kit's KLayout deck
+SIGNOFF PASS in the same run, and the macro's `signoff/tahsel.toml` ends in
+SIGNOFF OPEN, because the REF row on the pending list is all that failed. Each strip is clean in the kit's KLayout deck
 and in Magic's full rules, matches its schematic in LVS, and measures
 1,090 um2 (11.7 um by 92.8 um), against 4,521 um2 for the first drawn group
 and an aim of 500 um2.
