@@ -18,6 +18,11 @@ LAYOUT    = $(foreach g,$(GROUPS),build/gds/group_slice_g$(g).gds)
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
+# Magic stops with a segmentation fault when HOME is unset, so a bare
+# environment gets a scratch one under build/.
+HOME ?= $(CURDIR)/build/home
+export HOME
+
 .PHONY: all deps read test column sa-offset powerdown signoff clean layout layout-png
 
 all: $(GENERATED) $(STIMULUS) $(DECKS) $(SEQUENCER) layout
