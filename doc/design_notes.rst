@@ -542,7 +542,7 @@ pads of the fingered pair, so the 4 fF of the sizing runs needs a hand-drawn
 latch cell. The speed figures of the sense path stand
 on 4 fF until the column bench is run on the extracted group.
 
-The GBLR replica gates moved next to the GBLR strap and the CS0R lead moved
+The GBLR replica gates moved next to the GBLR strap and the CS0R feed moved
 inwards, so GBL and GBLR carry 21.6 and 22.0 fF and CS0D and CS0R 17.1 and
 16.9 fF of extracted wire (review finding G4).
 
@@ -551,11 +551,11 @@ inwards, so GBL and GBLR carry 21.6 and 22.0 fF and CS0D and CS0R 17.1 and
 CS1R floats from the end of CS0PRE until SPLIT, so the split halves V_CS only
 when CS1R carries the same wire as CS0R and no net that moves during share
 couples into it. CS1R's capacitor sat in the left column below CS0D's, with
-its lead and strap 1.65 um from CS0D's, and REF sat 2.5 to 4.5% below half of
+its feed and strap 1.65 um from CS0D's, and REF sat 2.5 to 4.5% below half of
 V_CS. CS1R's capacitor now sits below CS0R's, set in from the right column,
-and its lead and strap run 1 um inside CS0R's. CS1R takes the outer pad track
-of both share rows. A VSS line on metal4 beside CS0D's lead screens CS1R and
-gives CS0D the neighbour that CS1R's lead gave it before, and a metal4 patch
+and its feed and strap run 1 um inside CS0R's. CS1R takes the outer pad track
+of both share rows. A VSS line on metal4 beside CS0D's feed screens CS1R and
+gives CS0D the neighbour that CS1R's feed gave it before, and a metal4 patch
 over the VSS plate, joined to CS1R's top plate, trims CS1R's wire to CS0R's.
 
 The table below gives the extracted wire (coupling included) and each net's
@@ -582,7 +582,7 @@ column 3 sits 1.8% high at slow, lifted through its bit line's coupling to
 CS1R during share. The project's 2% row is therefore still missed at fast,
 and the 16 columns span about 2.5% at each corner, so a centre shift alone
 cannot close it. The dummy column's load would have to track the extreme
-columns more closely, and CS1R's lead must leave BL3.
+columns more closely, and CS1R's feed must leave BL3.
 
 6. Model
 ========

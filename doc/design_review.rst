@@ -278,7 +278,7 @@ Findings marked as later work are not taken up by the present design.
        more wire than CS0D, so REF sat 4.8 to 6.1% high.
      - misses the project's 2% row
      - No bit-line pad faces another column's GBL pad, the dummy side
-       repeats the data side's track order, and CS1R's capacitor, lead and
+       repeats the data side's track order, and CS1R's capacitor, feed and
        tracks sit beside CS0R's with a trim patch that matches their wire.
      - row ``ref_centring`` on ``benches/read.sp`` with four extracted groups,
        met at tt and slow, missed at fast (2.10%) and listed in

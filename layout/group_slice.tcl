@@ -282,7 +282,7 @@ proc tie {x side px diff_top gate_top} {
 # -----------------------------------------------------------------------------
 
 # A net remembers its metal2 tracks and the other points its strap joins:
-# metal1 rails (with their extent), metal2 pads and capacitor leads. A track
+# metal1 rails (with their extent), metal2 pads and capacitor feeds. A track
 # grows to cover what lands on it.
 proc track {net y x} {
     global tracks
@@ -604,12 +604,12 @@ proc array_block {top words group} {
 
 # The five MIM capacitors lie over the array, which has no metal3: two
 # columns, GBL and GBLR on top, then CS0D and CS0R, then CS1R set in from the
-# right column so that CS0R's lead passes beside it. Their bottom plates are
+# right column so that CS0R's feed passes beside it. Their bottom plates are
 # one metal3 plate on VSS that reaches down to the tap line's landing. Each
 # top plate leaves on metal4, outwards to a channel at the strip edge or
 # straight down, and runs down over the rows to the top of its strap, which
 # starts at its net's highest track: so no capacitor strap runs beside the bit
-# lines. Each entry: {net column row lead_x} with lead_x from XL.
+# lines. Each entry: {net column row feed_x} with feed_x from XL.
 set CAP_LEFT  [expr {$XL + 4.1}]
 set CAP_RIGHT [expr {$XL + 8.0}]
 set CAP_INNER [expr {$XL + 7.1}]
@@ -621,7 +621,7 @@ set CAPS {
     {CS1R inner 2 7.5}
 }
 
-# CS0D's lead has GBL's on one side, and CS0R's has CS1R's. A VSS line on
+# CS0D's feed has GBL's on one side, and CS0R's has CS1R's. A VSS line on
 # metal4 from the plate gives CS0D a neighbour of its own and screens CS1R
 # from it. A metal4 patch over the plate, joined to CS1R's top plate, brings
 # CS1R's wire up to CS0R's, so that the split halves V_CS. Shields are
@@ -660,7 +660,7 @@ proc capacitors {} {
         }
         rect metal4 $plate [expr {$y - 0.3}] [expr {$x + ($x < $plate ? -0.15 : 0.15)}] [expr {$y + 0.3}]
         rect metal4 [expr {$x - 0.15}] [expr {$y + 0.3}] [expr {$x + 0.15}] $top_track
-        landing $net lead $top_track
+        landing $net feed $top_track
         fix_strap $net $x
     }
     rect metal3 [expr {$CAP_LEFT - 2.68}] $bottom [expr {$CAP_RIGHT + 2.68}] -0.3
@@ -791,7 +791,7 @@ proc place_straps {} {
     }
 }
 
-# A strap joins every track, rail, pad and lead of its net at one x.
+# A strap joins every track, rail, pad and feed of its net at one x.
 proc strap {net x} {
     global tracks landings
     set ys {}
@@ -809,7 +809,7 @@ proc strap {net x} {
                 rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
                 via2 $x $y
             }
-            lead {
+            feed {
                 via3 $x $y
             }
         }
