@@ -4,8 +4,8 @@
 * -----------------------------------------------------------------------------
 * The read bench runs the sequencer in d_cosim, which draws no supply current.
 * This deck runs the first 16 reads of the same stimulus with the flow's routed
-* sequencer as kit-cell transistors (make all builds it), so its power is
-* that of the whole macro.
+* sequencer as kit-cell transistors, with their junction areas and each net's
+* routed wire (make all builds it), so its power is that of the whole macro.
 
 .include ../build/flow/tahsel_macro_gates.spice
 .include read_stimulus.spice
