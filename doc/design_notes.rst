@@ -638,12 +638,15 @@ drops the 45% high time. The constraints are read again after global route.
 
 7.3 Hold of RD and A at the CLK pin
 -----------------------------------
-RD and A hold 0 ns at the pin, but the clock reaches the flops about 1.1 ns
+RD and A hold 0 ns at the pin, but the clock reached the flops about 1.1 ns
 later at slow, through the OR with PD and the tree. A mux2 load select took
 1.2 ns from its select at slow, so the set-up left no room for hold buffers,
-and hold at slow was -0.65 ns. A registered ``ready`` term, plain gates in
-place of mux2 cells, and input buffers chosen for the better of their own
-set-up and hold brought it to +0.34 ns.
+and hold at slow was -0.65 ns. Input buffers chosen for the better of their
+own set-up and hold brought it to +0.34 ns. The address now sits behind a
+clock gate (note 7.9), which delays its flops' clock to 1.48 ns at the slow
+library, so each address input takes a dlygate4sd3_1 from a longer list of
+candidates. After global route the swap keeps the cell's width, because a
+wider cell there overlapped a flop and stopped the fill step.
 
 7.4 Output buffers became delay cells
 -------------------------------------
@@ -654,10 +657,11 @@ RD2 and RA) and 5 ns (the others).
 7.5 Clock to output of the d_cosim sequencer
 --------------------------------------------
 The d_cosim wrapper took 1.30 ns from CLK to every output, the routed
-netlist on transistors at slow (1.27 ns), while the flow's timing gave about
-2.9 ns for the same outputs. Each output of the wrapper, and each stand-in
+netlist on transistors at slow, while the flow's timing gave about twice as
+much for the same outputs. Each output of the wrapper, and each stand-in
 source of the column bench, now takes the larger of the two figures at slow,
-counted from the edge that launches it. Table 1 gives them.
+counted from the edge that launches it. Table 1 gives them for the present
+sequencer.
 
 .. list-table:: Table 1. Slow clock-to-output of the sequencer (ns)
    :header-rows: 1
@@ -667,48 +671,47 @@ counted from the edge that launches it. Table 1 gives them.
      - Transistors, ss, 1.5 V
      - Wrapper
    * - RD1
-     - 2.95
-     - 1.27
-     - 2.96
+     - 2.37
+     - 1.44
+     - 2.37
    * - RD2
-     - 2.94
-     - 1.27
-     - 2.94
+     - 2.29
+     - 1.34
+     - 2.29
    * - RA (worst bit)
-     - 2.97
-     - 1.20
-     - 2.97
+     - 2.96
+     - 1.77
+     - 2.96
    * - RD1N, from the falling edge
-     - 5.53
-     - 2.77
-     - 5.54
+     - 2.79
+     - 1.54
+     - 2.79
    * - RD2N, from the falling edge
-     - 4.49
-     - 2.09
-     - 4.49
+     - 2.79
+     - 1.55
+     - 2.80
    * - HDR_ON
-     - 4.10
-     - 2.03
-     - 4.11
+     - 2.31
+     - 1.40
+     - 2.32
    * - CLAMP
-     - 4.17
-     - 1.30
-     - 4.17
+     - 3.35
+     - 1.20
+     - 3.35
 
-The two sources differ by more than two to one for three reasons. The
-Liberty is characterised at 1.44 V, below the slow corner's 1.5 V, and it is
-slower than the kit's models in ngspice even at the same supply. A lone
-dfrtp_1 into 10 fF takes 1.10 ns in the Liberty against 0.66 ns in ngspice at
-1.44 V and 0.56 ns at 1.5 V. The flow adds its 5% late derate. The clock
-reaches the flops through the OR with PD and the clock tree, which the flow
-counts at 1.16 ns to the rising-edge flops and 2.38 ns to the falling-edge
-ones, so the Liberty's pessimism is taken on every stage of the clock path as
-well as on the flop and its output buffer. The transistor figures come from
-the routed cells without extracted wire (benches/sequencer_timing.sp). The
-project row ``sequencer_clock_to_output`` still holds RD1, RD2 and RA of the
-routed gates to 1.30 ns on transistors. A read of the whole macro with the
-routed sequencer as transistors (``make read-gates``) gave 8.19 ns of sense
-delay at slow against 8.25 ns with the former 1.30 ns wrapper.
+The two sources differ by 1.6 to 2.8 times for three reasons. The Liberty is
+characterised at 1.44 V, below the slow corner's 1.5 V, and it is slower than
+the kit's models in ngspice even at the same supply. A lone dfrtp_1 into
+10 fF takes 1.10 ns in the Liberty against 0.66 ns in ngspice at 1.44 V and
+0.56 ns at 1.5 V. The flow adds its 5% late derate. The clock reaches the
+state flops through the OR with PD, which the flow counts at 0.68 ns, and the
+address flops through the clock gate as well, 1.48 ns, so the Liberty's
+pessimism is taken on the clock path as well as on the flop. The transistor
+figures come from the routed cells with their junction areas and each net's
+routed wire, at slow (``benches/sequencer_timing.sp`` for RD1, RD2 and RA,
+and the same deck with the other outputs measured). The project row
+``sequencer_clock_to_output`` holds RD1, RD2 and RA of the routed gates to
+1.30 ns on transistors, which they miss at slow (note 7.9).
 
 7.6 Flow tool traps
 -------------------
@@ -731,9 +734,56 @@ With RD1 and RA bounded at 3.5 ns, the most that still leaves PRE its window,
 and RD2 due only before the falling edge, the flow gave RD2 a
 clkdlybuf4s50_1 as its output buffer (4.20 ns in its timing) and RA up to
 3.22 ns. On transistors the routed RD2 took 2.05 ns at slow, against the
-1.30 ns project row. RD1, RD2 and RA are held to 3 ns again, and the flow
-returns buf_2 outputs at 2.94 to 2.97 ns. RD1N, RD2N, HDR_ON and CLAMP keep
-their delay cells within their looser bounds.
+1.30 ns project row. RD1, RD2 and RA are held to 3 ns again. The outputs
+now have no buffers at all (note 7.9).
+
+7.9 Sequencer power with its junctions and wire
+-----------------------------------------------
+The benches of the routed sequencer ran the kit's cell netlists, which
+``signoff`` puts in place of the cells that a deck defines, so every cell
+transistor had no junction area, and no net carried the flow's wire. The
+whole macro read at 233.4 uW at tt (``read_power``, CI run at 6a3d30e). With
+the junction areas of ``tahsel/gates.py`` on every cell transistor, the
+cells renamed so that signoff keeps them, and each net's wire from
+``6_final.spef`` lumped to ground, the same bench gave 253.1 uW at tt on the
+former sequencer, against the 250 uW row. That sequencer clocked 19 flops on
+every edge, six of them a one-hot state, switched an 18-gate address load
+select with four buffers from ``start`` on every clock, and drove its clock
+through a tree of three clkbuf_4 and its outputs through buffers and delay
+cells.
+
+The state is now held in the output flops (HDR_ON, CLAMP, RD1 and RD2, with
+the second wake clock and IDLE sharing a code), the address flops sit behind
+a dlclkp clock gate that opens only at the edge that starts a read, and the
+outputs are unbuffered. The steps that led there, each through the flow at
+its slow and fast libraries:
+
+- With the stock CTS, each clock net got a root and a leaf clkbuf_2, and the
+  ungated flops three delay buffers to balance the gate. RA came 3.74 ns
+  after CLK in the flow's timing, against its 3 ns bound.
+- Without latency balancing and with no output buffers, RA took 3.53 ns, and
+  with a clkbuf_8 tree 3.43 ns at more power.
+- Loading the address wherever a read may start, without RD in the select,
+  met timing, but let RA follow A while idle, which the logic bench rejects.
+- CTS pointed at the CLK port alone, whose one sink is the OR, builds no
+  tree, and RA took 2.90 ns. On transistors the routed gates then took
+  1.72 ns from CLK to RA at slow against the 1.30 ns project row, and a
+  2.5 ns bound in the constraints changed no cell, because the resizer
+  leaves the flops and the clock path alone.
+- With the OR and the flops kept from their smallest sizes (or2_4 and
+  dfrtp_2), RA took 1.47 ns on transistors, and with the gate taken as
+  dlclkp_4 1.22 ns (2.46 ns in the flow). RD1 and RD2 then came 0.3 ns
+  earlier, and the read bench's REF error at slow rose from 1.73% to 2.13%
+  against its 2% row (1.74% with only RD1 and RD2 put back at their former
+  delays), so these sizes are left out.
+
+The sequencer as built is the fourth step, with the gate cell named in the
+RTL (the platform's clock-gate map falls back to a wire where its define is
+missing). ``read_power`` gives 197.3 uW at tt with the parasitics, the
+standby current at fast fell from 15.1 to 7.25 nA (``powerdown``), and the
+read bench's REF error is 1.55%, 1.73% and 2.12% at tt, slow and fast, against
+1.52%, 1.82% and 2.10% before. The clock-to-output row stays unmet at slow
+with 1.77 ns.
 
 8. Energy benches
 =================

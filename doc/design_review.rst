@@ -347,6 +347,13 @@ Findings marked as later work are not taken up by the present design.
        two VSS terminals of each replica gate and reports their shared
        junction on one of them (design note 5.7).
      - ``benches/powerdown.sp`` at fast
+   * - G15
+     - The routed sequencer was simulated bare, so the power row showed
+       233.4 uW against 253.1 uW with its parasitics.
+     - breaks the power row
+     - Output flops hold the state, the address is clock-gated, no clock
+       tree (note 7.9).
+     - ``read_power`` at tt
 
 5. Review of the plan beyond the specification
 ==============================================

@@ -20,28 +20,26 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ss_n40C_1v44.lib
 export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# ---------------------------------------------------------------- cells
-# The address load select is the one path from RD that is long. A mux2 takes
-# 1.2 ns from its select at the slow corner, which the 2 ns set-up cannot
-# carry beside the hold that the clock tree asks, so the select is built of
-# plain gates.
-export DONT_USE_CELLS += sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__mux2_2 \
-    sky130_fd_sc_hd__mux2_4 sky130_fd_sc_hd__mux2_8 sky130_fd_sc_hd__mux2i_1 \
-    sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__mux2i_4
-
 # ---------------------------------------------------------------- floorplan
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.50
 
 # ---------------------------------------------------------------- clock tree
-# Large clusters keep the tree short, because its delay is what RD and A must
-# hold past the CLK pin.
-export CTS_CLUSTER_SIZE     = 40
-export CTS_CLUSTER_DIAMETER = 100
+# The OR with PD drives the six state flops and the address clock gate, and
+# the gate drives the six address flops, each within a block 36 um
+# across. CTS would give each of those two nets a root and a leaf buffer,
+# four more switching stages before RA, so it is pointed at the CLK port
+# alone, whose one sink is the OR, and builds no tree.
+export CTS_ARGS = -clk_nets CLK
+
+# ---------------------------------------------------------------- ports
+# Only the inputs are buffered. An output buffer is one more stage from the
+# clock to each control line, and the lines are short.
+export BUFFER_PORTS_ARGS = -inputs
 
 # ---------------------------------------------------------------- timing repair
 # Repair after CTS runs in POST_CTS_TCL, with the SDC read again, so the
-# input budgets are judged against the propagated clock of the built tree.
+# input budgets are judged against the propagated clock as placed.
 export HOLD_SLACK_MARGIN      = 0.05
 export SETUP_SLACK_MARGIN     = 0.05
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -7,4 +7,4 @@ source $::env(TAHSEL_SDC)
 
 # ---------------------------------------------------------------- input cells
 source $::env(TAHSEL_FLOW)/input_cells.tcl
-choose_input_cells {RD A0 A1 A2 A3 A4 A5} -global_routing
+choose_input_cells {RD A0 A1 A2 A3 A4 A5} -global_routing 1

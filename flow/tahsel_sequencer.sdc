@@ -20,7 +20,8 @@ set slow_out    5.0
 # half, and paths from the falling to the rising edge lose the difference as
 # uncertainty, so each half is timed at its shortest. CTS takes one clock on
 # CLK, so the two extremes cannot be clocks of their own.
-# The clock reaches the flops through the OR with PD, which OpenSTA follows.
+# The clock reaches the flops through the OR with PD, and the address flops
+# through their clock gate as well, which OpenSTA follows.
 create_clock -name clk -period $period -waveform [list 0 $short_high] [get_ports CLK]
 set_clock_uncertainty -setup [expr {$long_high - $short_high}] -fall_from [get_clocks clk] -rise_to [get_clocks clk]
 set_clock_transition 0.2 [get_clocks clk]

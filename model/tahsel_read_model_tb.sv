@@ -35,12 +35,18 @@ module tahsel_read_model_tb;
         repeat (2) @(posedge clk);
 
         // every word, back to back
+        // RD and A change 1 ns after an edge, never at one, so that the flops
+        // and the address clock gate see the same request.
+        #1 rd = 1'b1; address = 6'd0;
         for (int w = 0; w < 64; w++) begin
-            #1 rd = 1'b1; address = w;
             @(posedge clk);
             #1 rd = 1'b0;
             @(posedge clk);
-            #19;
+            #1 if (w < 63) begin
+                rd = 1'b1;
+                address = w + 1;
+            end
+            #18;
             if ($isunknown(dout)) unknown += 1;
             else if (dout !== words[w]) wrong += 1;
             if (dout !== words[w])

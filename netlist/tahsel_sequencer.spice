@@ -51,11 +51,11 @@ Acontrols [hdr_on_d clamp_d rd1_d rd1n_d rd2_d rd2n_d ra5_d ra4_d ra3_d ra2_d ra
 + t_rise=200p t_fall=200p
 
 * the pin's figure less 111 ps
-.model sequencer_hdr_on  d_buffer rise_delay=3999p fall_delay=3999p
-.model sequencer_clamp   d_buffer rise_delay=4059p fall_delay=4059p
-.model sequencer_rd1     d_buffer rise_delay=2849p fall_delay=2849p
-.model sequencer_rd1n    d_buffer rise_delay=5429p fall_delay=5429p
-.model sequencer_rd2     d_buffer rise_delay=2829p fall_delay=2829p
-.model sequencer_rd2n    d_buffer rise_delay=4379p fall_delay=4379p
-.model sequencer_ra      d_buffer rise_delay=2859p fall_delay=2859p
+.model sequencer_hdr_on  d_buffer rise_delay=2209p fall_delay=2209p
+.model sequencer_clamp   d_buffer rise_delay=3239p fall_delay=3239p
+.model sequencer_rd1     d_buffer rise_delay=2259p fall_delay=2259p
+.model sequencer_rd1n    d_buffer rise_delay=2679p fall_delay=2679p
+.model sequencer_rd2     d_buffer rise_delay=2179p fall_delay=2179p
+.model sequencer_rd2n    d_buffer rise_delay=2689p fall_delay=2689p
+.model sequencer_ra      d_buffer rise_delay=2849p fall_delay=2849p
 .ends tahsel_sequencer

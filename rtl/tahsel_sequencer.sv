@@ -14,15 +14,6 @@ module tahsel_sequencer (
     output wire [11:0] controls
 );
 
-    typedef enum logic [2:0] {
-        DOWN  = 3'd0,
-        WAKE1 = 3'd1,
-        WAKE2 = 3'd2,
-        IDLE  = 3'd3,
-        READ1 = 3'd4,
-        READ2 = 3'd5
-    } state_t;
-
     wire       clk     = pins[8];
     wire       pd      = pins[7];
     wire       rd      = pins[6];
@@ -39,50 +30,33 @@ module tahsel_sequencer (
     // draws no clock power in the sequencer.
     wire clk_gated = clk | reset;
 
-    state_t     state, state_next;
-    logic       hdr_on, clamp, rd1, rd2, rd1_fall, rd2_fall;
-    logic [5:0] row_address;
+    // State register
+    // The state is held in the output flops themselves, so no flop repeats
+    // another. The second wake clock and IDLE behave alike and share a code.
+    //   state         HDR_ON  CLAMP  RD1  RD2
+    //   DOWN            0       1     0    0
+    //   WAKE1           1       1     0    0
+    //   WAKE2, IDLE     1       0     0    0
+    //   READ1           1       0     1    0
+    //   READ2           1       0     0    1
+    logic hdr_on, clamp, rd1, rd2, rd1_fall, rd2_fall;
 
-    // A read starts where the state may take one and RD is high. Ready is a
-    // flop of its own, so RD passes one gate before the address load select
-    // and its paths fit between the pin's set-up and hold.
-    logic ready;
-    wire  start = rd & ready;
+    // A read starts where the state may take one and RD is high. RD passes
+    // one gate to the state and the address clock gate.
+    wire ready = hdr_on & ~clamp & ~rd1;
+    wire start = rd & ready;
 
-    // Next state
-    always_comb begin
-        case (state)
-            DOWN:    state_next = WAKE1;
-            WAKE1:   state_next = WAKE2;
-            READ1:   state_next = READ2;
-            WAKE2, IDLE, READ2:
-                if (start)
-                    state_next = READ1;
-                else
-                    state_next = IDLE;
-            default: state_next = DOWN;
-        endcase
-    end
-
-    // State and registered outputs
     always_ff @(posedge clk_gated or posedge reset) begin
         if (reset) begin
-            state       <= DOWN;
-            hdr_on      <= 1'b0;
-            clamp       <= 1'b1;
-            rd1         <= 1'b0;
-            rd2         <= 1'b0;
-            ready       <= 1'b0;
-            row_address <= 6'd0;
+            hdr_on <= 1'b0;
+            clamp  <= 1'b1;
+            rd1    <= 1'b0;
+            rd2    <= 1'b0;
         end else begin
-            state  <= state_next;
             hdr_on <= 1'b1;
-            clamp  <= (state_next == WAKE1);
+            clamp  <= ~hdr_on;
             rd1    <= start;
-            rd2    <= (state_next == READ2);
-            ready  <= (state_next == WAKE2) || (state_next == IDLE) || (state_next == READ2);
-            if (start)
-                row_address <= address;
+            rd2    <= rd1;
         end
     end
 
@@ -96,6 +70,28 @@ module tahsel_sequencer (
             rd1_fall <= rd1;
             rd2_fall <= rd2;
         end
+    end
+
+    // Address register
+    // Its clock runs only at the edge that starts a read, through a latch
+    // gate that is open while the clock is low, so the address needs no load
+    // select and its flops hold still between reads. Synthesis takes the
+    // kit's gate cell by name.
+    wire clk_address;
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 address_gate (.CLK(clk_gated), .GATE(start), .GCLK(clk_address));
+`else
+    logic address_enable;
+    always_latch if (!clk_gated) address_enable = start;
+    assign clk_address = clk_gated & address_enable;
+`endif
+
+    logic [5:0] row_address;
+    always_ff @(posedge clk_address or posedge reset) begin
+        if (reset)
+            row_address <= 6'd0;
+        else
+            row_address <= address;
     end
 
     assign controls = {hdr_on, clamp, rd1, rd1_fall, rd2, rd2_fall, row_address};

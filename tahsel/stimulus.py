@@ -155,13 +155,13 @@ def sources():
 # the larger of two slow figures, the flow's static timing and the routed
 # gates on transistors. RD1N and RD2N count from the falling edge.
 CLOCK_TO_OUTPUT = {
-    "HDR_ON": 4.11e-9,
-    "CLAMP":  4.17e-9,
-    "RD1":    2.96e-9,
-    "RD1N":   5.54e-9,
-    "RD2":    2.94e-9,
-    "RD2N":   4.49e-9,
-    "RA":     2.97e-9,
+    "HDR_ON": 2.32e-9,
+    "CLAMP":  3.35e-9,
+    "RD1":    2.37e-9,
+    "RD1N":   2.79e-9,
+    "RD2":    2.29e-9,
+    "RD2N":   2.80e-9,
+    "RA":     2.96e-9,
 }
 COLUMN_WORDS = (12, 0, 12, 0)
 COLUMN_FIRST_READ_EDGE = 2

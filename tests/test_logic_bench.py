@@ -57,7 +57,7 @@ def test_sequencer_passes(tmp_path):
 
 
 def test_dropped_wake_clock_is_caught(tmp_path):
-    sources = mutated(tmp_path, "DOWN:    state_next = WAKE1;", "DOWN:    state_next = WAKE2;")
+    sources = mutated(tmp_path, "clamp  <= ~hdr_on;", "clamp  <= 1'b0;")
     figures = run_bench("logic", tmp_path, sources)
     assert figures["failures"] > 0
     assert figures["wake_clocks"] == 3

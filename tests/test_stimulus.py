@@ -51,11 +51,11 @@ def test_column_reads_one_zero_one_zero_in_group_zero():
 
 def test_column_flop_outputs_follow_the_edges():
     text = stimulus.column_sources()
-    # RD1 of the first read rises 2.96 ns after edge 2 (50 ns)
-    assert "Vrd1 rd1_source 0 PWL(0 0 52.8600n 0 53.0600n {vdd} 72.8600n {vdd} 73.0600n 0" in text
-    # RD1N rises 5.54 ns after the falling edge, which moves with the duty cycle
-    assert ("Vrd1n rd1n_source 0 PWL(0 0 {65.4400n+(duty-0.5)*20.0000n} 0 "
-            "{65.6400n+(duty-0.5)*20.0000n} {vdd}") in text
+    # RD1 of the first read rises 2.37 ns after edge 2 (50 ns)
+    assert "Vrd1 rd1_source 0 PWL(0 0 52.2700n 0 52.4700n {vdd} 72.2700n {vdd} 72.4700n 0" in text
+    # RD1N rises 2.79 ns after the falling edge, which moves with the duty cycle
+    assert ("Vrd1n rd1n_source 0 PWL(0 0 {62.6900n+(duty-0.5)*20.0000n} 0 "
+            "{62.8900n+(duty-0.5)*20.0000n} {vdd}") in text
     assert "Vra0 ra0_source 0 PWL(0 0 1n 0)" in text
 
 
