@@ -42,7 +42,8 @@ supply and clock.
    * - PD
      - input
      - power down, high asserted; assertion is asynchronous, release is sampled
-       at a rising edge of CLK (the wake edge)
+       at a rising edge of CLK (the wake edge); must be high while VDD ramps,
+       because it is the sequencer's only reset
    * - RD
      - input
      - read request, sampled with A at a rising edge of CLK
@@ -133,8 +134,8 @@ VDD. Always-on switches then hold the bit lines, GBL and Ccol at ground, the
 output latch is cleared and DOUT is driven low. The sequencer's flops are
 clocked by CLK OR PD, so they hold still while the macro is down. The currents
 of the macro held down are given in the table below, from the power-down
-bench with the clock running (extracted group 0, the sequencer as the routed
-kit cells in transistors).
+bench with the clock running (the four groups extracted, the sequencer as the
+routed kit cells in transistors with their junction areas and wire).
 
 .. list-table::
    :header-rows: 1
@@ -144,17 +145,16 @@ kit cells in transistors).
      - fast (nA)
      - Limit (nA)
    * - through the header into VDDG
-     - 0.020
+     - 0.021
      - 1.73
      - 500 at fast
    * - standby, all of VDD, sequencer included
-     - 1.18
-     - 14.6
+     - 0.60
+     - 7.25
      -
 
 The fast figures are from the CI run of section 5 and the tt figures from the
-power-down run of ``make frame-energy`` (section 6.2). Most of the standby
-current at fast is the sequencer's leakage, about 12.5 nA of 14.6 nA.
+power-down run of ``make frame-energy`` at the same commit (section 6.2).
 
 5. Results
 ==========
@@ -194,11 +194,13 @@ kit's resistors and capacitors.
 -----------
 
 The table below gives the figures of one whole CI run (``.ci/run`` on a clean
-clone with an empty HOME, 2026-12-23, commit 6a3d30e, 823 s on 8 cores). The four
+clone with an empty HOME, 2026-12-24, commit 0f8e5a3, 1018 s on 8 cores). The four
 groups are drawn and extracted by ``signoff`` (capacitance only) in every
 transistor bench. The decoder, the phase generator and the header are
 schematics with estimated wire loads, and the sequencer runs in d_cosim in
-the read bench. The source column gives what each figure was simulated on.
+the read bench. The power, power-down and sequencer benches run the flow's
+routed sequencer as kit-cell transistors with their junction areas and each
+net's routed wire. The source column gives what each figure was simulated on.
 
 .. list-table::
    :header-rows: 1
@@ -217,21 +219,21 @@ the read bench. The source column gives what each figure was simulated on.
      - read, extracted
    * - sense edge to valid DOUT, worst read and bit (ns)
      - at most 10
-     - 2.41
-     - 4.99
+     - 2.42
+     - 4.97
      - 1.88
      - read, extracted
    * - GBL above REF at SAE, worst 1 read (mV)
      - at least 120
-     - 561
-     - 451
+     - 562
+     - 453
      - 604
      - read, extracted
    * - REF above GBL at SAE, worst 0 read (mV)
      - at least 120
      - 516
-     - 426
-     - 538
+     - 427
+     - 539
      - read, extracted
    * - wake edge to the first valid DOUT (clocks)
      - at most 4
@@ -253,9 +255,9 @@ the read bench. The source column gives what each figure was simulated on.
      - read, extracted
    * - REF against half of V_CS, worst 1 read (%)
      - at most 2 (project)
-     - 1.52
-     - 1.82
-     - 2.10
+     - 1.55
+     - 1.73
+     - 2.12
      - read, extracted
    * - SHARE low to SPLIT high, smallest (ns)
      -
@@ -264,14 +266,14 @@ the read bench. The source column gives what each figure was simulated on.
      - 0.19
      - read, extracted
    * - supply power reading continuously, sequencer in d_cosim (uW)
-     - at most 250 at tt
-     - 168.1
-     - 110.2
-     - 230.8
+     -
+     - 169.7
+     - 110.9
+     - 232.9
      - read, extracted
    * - supply power with the routed sequencer, 16 reads (uW)
-     - at most 250 at tt (project)
-     - 233.4
+     - at most 250 at tt
+     - 197.3
      -
      -
      - read_power, extracted
@@ -285,7 +287,7 @@ the read bench. The source column gives what each figure was simulated on.
      -
      -
      -
-     - 15.1
+     - 7.25
      - powerdown, extracted
    * - sense amplifier offset sigma, 100 samples (mV)
      - at most 10
@@ -302,7 +304,7 @@ the read bench. The source column gives what each figure was simulated on.
    * - sense delay of one column, worst of 100 samples (ns)
      - at most 6 (project)
      -
-     - 5.26
+     - 5.23
      -
      - column, extracted
    * - misreads of one column, 100 samples, 1.4 V (stretch)
@@ -314,13 +316,13 @@ the read bench. The source column gives what each figure was simulated on.
    * - sense delay of one column at 1.4 V, worst of 100 samples (ns)
      - at most 10 (stretch)
      -
-     - 8.41
+     - 8.52
      -
      - column, extracted
    * - BL, GBL and CS0 spread at the end of share (mV)
      - at most 10 (project)
      -
-     - 7.79
+     - 7.48
      -
      - column, extracted
    * - model against transistors, sense difference, worst of 8 reads (mV)
@@ -337,20 +339,22 @@ the read bench. The source column gives what each figure was simulated on.
      - model_spread, extracted
    * - CLK to RD1, RD2 and RA of the routed sequencer (ns)
      - at most 1.30 (project)
-     - 0.63
-     - 1.27
-     - 0.48
+     - 0.76
+     - 1.77
+     - 0.59
      - sequencer_timing, kit cells
 
 The sequencer's own rows come from the same run. The logic bench (Icarus, the
 sequencer around the model, 163 reads) found no failure, and the reset test
 left no output unknown with PD high from time zero. The OpenROAD flow
 (sky130hd, ss_n40C_1v44 and ff_n40C_1v95 with a 5% derate) left no routing
-violation, with set-up and hold slack of 0.030 ns and 0.344 ns at the slow
-library and 1.695 ns and 0.059 ns at the fast one. Every planted fault was
-caught.
+violation, with set-up and hold slack of 0.043 ns and 0.133 ns at the slow
+library and 1.720 ns and 0.067 ns at the fast one. Every planted fault was
+caught. The routed sequencer takes 1.77 ns from CLK to RA at slow on
+transistors, against the 1.30 ns project row, which stands in
+``signoff/pending``.
 
-At 1.4 V every column sample read correctly, and the slowest took 8.41 ns
+At 1.4 V every column sample read correctly, and the slowest took 8.52 ns
 from the sense edge to DOUT, inside the 10 ns aim of that supply.
 
 5.3 Crossings
@@ -463,17 +467,17 @@ energies include leakage. The table below gives the energy per read.
      - tt
      - fast
    * - CSBL read, whole supply
-     - 5.55
-     - 7.55
+     - 5.40
+     - 7.44
    * - CSBL, phase generation
-     - 2.60
-     - 3.45
+     - 2.18
+     - 2.87
    * - CSBL, share networks and references
-     - 1.62
-     - 2.01
+     - 1.63
+     - 2.02
    * - CSBL, sense amplifiers, latches and DOUT drivers
-     - 1.12
-     - 1.64
+     - 1.37
+     - 2.09
    * - CSBL, decoder
      - 0.19
      - 0.40
@@ -481,8 +485,8 @@ energies include leakage. The table below gives the energy per read.
      - 0.03
      - 0.06
    * - full-swing read, whole supply
-     - 1.86
-     - 2.53
+     - 1.88
+     - 2.57
    * - full swing, control
      - 0.59
      - 0.79
@@ -490,23 +494,23 @@ energies include leakage. The table below gives the energy per read.
      - 0.20
      - 0.41
    * - full swing, bit lines, selects, inverters and latches
-     - 0.95
+     - 0.98
      - 1.18
    * - sequencer, routed gates (drives either read)
-     - 2.59
-     - 3.42
+     - 1.17
+     - 1.51
    * - wake edge to the first read, CSBL (full swing)
-     - 4.19 (2.08)
-     - 5.78 (2.94)
+     - 3.99 (2.11)
+     - 5.57 (2.89)
 
-The blocks of each read add up to its supply energy within 1e-11 %. The
-figures come from ``make energy`` at commit a44c9db (sparse solver, group 0 as
-its schematic), and the fast column from the same bench at the fast corner.
-With the sequencer added, a CSBL read takes 8.14 pJ at tt, or 204 uW at 25
-million reads a second. The read bench of the CI run, with group 0 extracted,
-gives 153.7 uW without the sequencer (6.15 pJ a read) and the power row with
-it 218.7 uW, so the extracted group adds about 10% to the schematic's
-figures.
+The blocks of each read add up to its supply energy within 1e-10 %. The
+figures come from ``make energy`` at commit 0f8e5a3 (sparse solver, the
+groups as their schematics), and the fast column from the same bench at the
+fast corner. With the sequencer added, a CSBL read takes 6.56 pJ at tt, or
+164 uW at 25 million reads a second. The CI run of section 5.2, with the four
+groups extracted, gives 169.7 uW in the read bench without the sequencer
+(6.79 pJ a read) and 197.3 uW in the power row with it, so the extracted
+groups add about 26% to the schematic's 5.40 pJ.
 
 .. image:: energy_per_read.png
    :width: 100%
@@ -564,8 +568,8 @@ it down for the rest of a 33 ms frame. The table below gives the energy of one
 frame and, beside it, the leakage over the same frame of the standard-cell
 table that the macro replaces (256 sky130_fd_sc_hd__dfxtp_1 and 84 mux4_1, a
 64-to-1 select of 16, 4 and 1 mux4_1 for each bit). The macro's figures come
-from ``make frame-energy`` at commit a44c9db (the energy bench, schematic, and
-the power-down bench, group 0 extracted, at each corner), with the
+from ``make frame-energy`` at commit 0f8e5a3 (the energy bench, schematic, and
+the power-down bench, the four groups extracted, at each corner), with the
 sequencer's energy added. The table's leakage is the
 ``cell_leakage_power`` of the kit's Liberty at tt_025C_1v80 and ff_100C_1v95,
 the nearest library to the fast corner, which is 15 C hotter than it and
@@ -579,17 +583,17 @@ clock or read energy.
      - tt
      - fast
    * - read energy with the sequencer (pJ)
-     - 8.14
-     - 10.98
+     - 6.56
+     - 8.95
    * - wake energy with the sequencer (pJ)
-     - 6.04
-     - 8.28
+     - 4.62
+     - 6.39
    * - standby current, macro down (nA)
-     - 1.18
-     - 14.6
+     - 0.60
+     - 7.25
    * - one frame: wake, 64 reads, down to 33 ms (nJ)
-     - 0.597
-     - 1.65
+     - 0.460
+     - 1.05
    * - standard-cell table leakage (nW)
      - 3.04
      - 9859
@@ -597,10 +601,11 @@ clock or read energy.
      - 0.100
      - 325
 
-At tt the flop table leaks 0.100 nJ over a frame, a sixth of the macro's
-0.597 nJ, so at room temperature the table spends less. At the fast corner the
-table leaks 325 nJ, about 200 times the macro's frame. The macro's frame is
-mostly its reads at tt and its standby current at fast.
+At tt the flop table leaks 0.100 nJ over a frame, about a fifth of the
+macro's 0.460 nJ, so at room temperature the table spends less. At the fast
+corner the table leaks 325 nJ, about 300 times the macro's frame. The macro's
+frame is mostly its reads at tt, and its reads and standby current in about
+equal parts at fast.
 
 7. Area
 =======
@@ -625,11 +630,17 @@ the sequencer are not drawn yet.
 The items below are open, and each stands in ``signoff/pending`` or is
 written here.
 
-- REF sits within 1.52% (tt) and 1.82% (slow) of half of V_CS, but 2.10%
+- REF sits within 1.55% (tt) and 1.73% (slow) of half of V_CS, but 2.12%
   below it at fast, against the project's 2% (row ``ref_centring``). The error
   follows the column: column 1, with fifteen absent cells, is the lowest, and
   column 3 the highest through its bit line's coupling to CS1R (design notes
-  2.7 and 5.11). The margins stay above 420 mV.
+  2.7 and 5.11). At slow it also moves with the sequencer's delays, by 0.4%
+  for RD1 and RD2 0.3 ns earlier (design note 7.9). The margins stay above
+  420 mV.
+- The routed sequencer takes 1.77 ns from CLK to RA at slow on transistors,
+  against the project's 1.30 ns (row ``sequencer_clock_to_output``). Larger
+  gate, OR and flop sizes give 1.22 ns but move REF at slow to 2.13% (design
+  note 7.9). The read bench takes the flow's larger figures in any case.
 - Each group strip takes 1,090 um2 against an aim of 500 um2 (section 7).
 - The SHARE to SPLIT gap at fast is 0.19 ns in the whole macro, 7 ps short of
   its 200 ps budget (design note 3.9).

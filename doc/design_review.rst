@@ -312,7 +312,8 @@ Findings marked as later work are not taken up by the present design.
    * - G9
      - DOUT is driven high while CLAMP is low with VDDG down at power-on.
      - undefined outputs at power-on
-     - Later work.
+     - The pin tables require PD high while VDD ramps. A power-on clamp is
+       later work.
      - not covered yet
    * - G10
      - 8.14 pJ a read with the sequencer.

@@ -53,7 +53,7 @@ The block diagram below shows one group and the shared periphery.
 ## 2. Results
 
 Table 1 gives the figures of one whole run of `.ci/run` on a clean clone with
-an empty HOME (2026-12-23, commit 6a3d30e, 823 s on 8 cores). The four groups are
+an empty HOME (2026-12-24, commit 0f8e5a3, 1018 s on 8 cores). The four groups are
 drawn, and every transistor bench simulates the netlists that `signoff`
 extracts from them (capacitance only). The decoder, the phase generator and
 the header are schematics with estimated wire loads, and a column bench
@@ -62,7 +62,9 @@ wire load of their lines (`group_load`, `word_load_gN`). `signoff` labels the
 rows "on the schematic", while its notes name every block simulated from its
 SPICE netlist, and no group is among them. The read bench runs the sequencer
 as logic in d_cosim, with each output's slow clock-to-output from the flow's
-static timing. The corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C, high
+static timing. The power, power-down and sequencer benches run the flow's
+routed sequencer as kit-cell transistors with their junction areas and each
+net's routed wire. The corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C, high
 R and C) and fast (ff, 1.95 V, 85 C, low R and C). The datasheet
 (`doc/datasheet.rst`) gives the energy, the model's records and the crossings
 as well.
@@ -70,49 +72,50 @@ as well.
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
 | wrong bits, all 64 words of the mixed pattern | 0 | 0 | 0 | 0 | read, extracted |
-| sense edge to valid DOUT, worst read and bit (ns) | at most 10 | 2.41 | 4.99 | 1.88 | read, extracted |
-| GBL above REF at sense enable, worst 1 read (mV) | at least 120 | 561 | 451 | 604 | read, extracted |
-| REF above GBL at sense enable, worst 0 read (mV) | at least 120 | 516 | 426 | 538 | read, extracted |
+| sense edge to valid DOUT, worst read and bit (ns) | at most 10 | 2.42 | 4.97 | 1.88 | read, extracted |
+| GBL above REF at sense enable, worst 1 read (mV) | at least 120 | 562 | 453 | 604 | read, extracted |
+| REF above GBL at sense enable, worst 0 read (mV) | at least 120 | 516 | 427 | 539 | read, extracted |
 | wake edge to first valid data (clocks) | at most 4 | 4 | 4 | 4 | read, extracted |
 | PD pin released 5 ns before an edge, to valid data (ns) | | 67.0 | 69.9 | 66.6 | read, extracted |
-| REF against half of V_CS, worst 1 read (%) | at most 2 (project) | 1.52 | 1.82 | 2.10 | read, extracted |
+| REF against half of V_CS, worst 1 read (%) | at most 2 (project) | 1.55 | 1.73 | 2.12 | read, extracted |
 | SHARE low to SPLIT high, smallest (ns) | | 0.25 | 0.46 | 0.19 | read, extracted |
-| supply power reading continuously, sequencer in d_cosim (uW) | at most 250 at tt | 168.1 | 110.2 | 230.8 | read, extracted |
-| supply power with the routed sequencer, 16 reads (uW) | at most 250 at tt (project) | 233.4 | | | read_power, extracted |
+| supply power reading continuously, sequencer in d_cosim (uW) | | 169.7 | 110.9 | 232.9 | read, extracted |
+| supply power with the routed sequencer, 16 reads (uW) | at most 250 at tt | 197.3 | | | read_power, extracted |
 | header current into the gated rail, down (nA) | at most 500 at fast | | | 1.73 | powerdown, extracted |
-| standby supply current, down, routed sequencer included (nA) | | | | 15.1 | powerdown, extracted |
+| standby supply current, down, routed sequencer included (nA) | | | | 7.25 | powerdown, extracted |
 | sense amplifier offset sigma, 100 samples at 0.4 V (mV) | at most 10 | 6.74 | | | sa_offset, schematic |
 | misreads of one column, 100 samples, 1.5 V | 0 | | 0 | | column, extracted |
-| sense edge to valid DOUT of one column, worst of 100 samples (ns) | at most 6 (project) | | 5.26 | | column, extracted |
+| sense edge to valid DOUT of one column, worst of 100 samples (ns) | at most 6 (project) | | 5.23 | | column, extracted |
 | misreads of one column, 100 samples, 1.4 V (stretch) | 0 | | 0 | | column, extracted |
-| sense edge to valid DOUT of one column at 1.4 V, worst of 100 samples (ns) | at most 10 (stretch) | | 8.41 | | column, extracted |
-| GBL above REF and REF above GBL of one column, 1 and 0 reads (mV) | at least 120 (project) | | 460, 430 | | column, extracted |
-| BL, GBL and CS0 spread at the end of share (mV) | at most 10 (project) | | 7.79 | | column, extracted |
+| sense edge to valid DOUT of one column at 1.4 V, worst of 100 samples (ns) | at most 10 (stretch) | | 8.52 | | column, extracted |
+| GBL above REF and REF above GBL of one column, 1 and 0 reads (mV) | at least 120 (project) | | 461, 431 | | column, extracted |
+| BL, GBL and CS0 spread at the end of share (mV) | at most 10 (project) | | 7.48 | | column, extracted |
 | model against transistors, sense difference, worst of 8 reads (mV) | at most 15 | 3.32 | 2.51 | 2.64 | model against extracted |
 | smallest MIM capacitor of group 0 (fF) | at least 20 (project) | 26.6 | 31.3 | 22.5 | model_spread, extracted |
-| CLK to RD1, RD2 and RA of the routed sequencer (ns) | at most 1.30 (project) | 0.63 | 1.27 | 0.48 | sequencer_timing, kit cells |
+| CLK to RD1, RD2 and RA of the routed sequencer (ns) | at most 1.30 (project) | 0.76 | 1.77 | 0.59 | sequencer_timing, kit cells |
 | failures of the sequencer's logic bench (163 reads) | 0 | 0 | | | logic, Icarus |
 | outputs unknown after reset, PD high from time 0 | 0 | 0 | | | logic, Icarus |
 | violations after detailed routing | 0 | 0 | | | flow, sky130hd |
-| worst set-up and hold slack, slow library, 5% derate (ns) | at least 0 | | 0.030, 0.344 | | flow, sky130hd |
-| worst set-up and hold slack, fast library, 5% derate (ns) | at least 0 | | | 1.695, 0.059 | flow, sky130hd |
+| worst set-up and hold slack, slow library, 5% derate (ns) | at least 0 | | 0.043, 0.133 | | flow, sky130hd |
+| worst set-up and hold slack, fast library, 5% derate (ns) | at least 0 | | | 1.720, 0.067 | flow, sky130hd |
 
-The REF row misses its 2% at fast (2.10% on column 1 of every group), and it
-stands in `signoff/pending` (design notes 2.7 and 5.11). The split is armed
-half a clock ahead, so no sequencer output lies in the sense path, and the
-sense edge reaches valid DOUT in 4.99 ns at slow on the whole macro, against
-8.25 ns before. The column rows at slow take the worst of 100 mismatch
-samples. The locked power row is judged on the read bench, whose d_cosim
-sequencer draws no supply current, so the project row beside it adds the
-routed sequencer as kit-cell transistors. Every planted fault
-(`fault_circuit`, `fault_circuit_model`, `fault_logic` and, in the
-configuration of group 0, `fault_layout`) was caught in the same run. The
-four strip configurations `signoff/group_slice_g0.toml` to `g3.toml` end in
-SIGNOFF PASS in the same run, and the macro's `signoff/tahsel.toml` ends in
-SIGNOFF OPEN, because the REF row on the pending list is all that failed. Each strip is clean in the kit's KLayout deck
-and in Magic's full rules, matches its schematic in LVS, and measures
-1,090 um2 (11.7 um by 92.8 um), against 4,521 um2 for the first drawn group
-and an aim of 500 um2.
+The REF row misses its 2% at fast (2.12% on column 1 of every group), and
+the sequencer's clock-to-output row misses its 1.30 ns at slow (1.77 ns from
+CLK to RA), and both stand in `signoff/pending` (design notes 2.7, 5.11 and
+7.9). The split is armed half a clock ahead, so no sequencer output lies in
+the sense path, and the sense edge reaches valid DOUT in 4.97 ns at slow on
+the whole macro. The column rows at slow take the worst of 100 mismatch
+samples. The power row is judged on `read_power`, the whole macro with the
+routed sequencer, because the read bench's d_cosim sequencer draws no supply
+current. Every planted fault (`fault_circuit`, `fault_circuit_model`,
+`fault_logic` and, in the configuration of group 0, `fault_layout`) was
+caught in the same run. The four strip configurations
+`signoff/group_slice_g0.toml` to `g3.toml` end in SIGNOFF PASS in the same
+run, and the macro's `signoff/tahsel.toml` ends in SIGNOFF OPEN, because the
+two rows on the pending list are all that failed. Each strip is clean in the
+kit's KLayout deck and in Magic's full rules, matches its schematic in LVS,
+and measures 1,090 um2 (11.7 um by 92.8 um), against 4,521 um2 for the first
+drawn group and an aim of 500 um2.
 
 ## 3. Pins
 
@@ -122,7 +125,7 @@ clock and are sampled at the rising edge of CLK.
 | Pin | Direction | Description |
 |---|---|---|
 | CLK | input | 50 MHz clock, 45% to 55% duty cycle |
-| PD | input | power down, high asserted; assertion is asynchronous, release is sampled at a rising edge (the wake edge) and must change from 1 ns after a rising edge to 5 ns before the next |
+| PD | input | power down, high asserted; assertion is asynchronous, release is sampled at a rising edge (the wake edge) and must change from 1 ns after a rising edge to 5 ns before the next; must be high while VDD ramps, because it is the sequencer's only reset |
 | RD | input | read request, sampled with A at a rising edge; setup 2 ns, hold 0 ns at the CLK pin |
 | A[5:0] | input | word address; setup 2 ns, hold 0 ns at the CLK pin |
 | DOUT[3:0] | output | read data, held from one sense edge to the next, low while powered down; 20 fF load each |
@@ -140,8 +143,9 @@ fourth.
 
 RD and A may change as soon as the rising edge has passed the CLK pin, as they
 do from flops on the same clock. The sequencer's flops see a later edge,
-through CLK OR PD and a clock tree, so the flow's constraints hold RD and A to
-a hold of 0 ns and a set-up of 2 ns at the CLK pin, with a propagated clock.
+through CLK OR PD, and the address flops through a clock gate as well, so the
+flow's constraints hold RD and A to a hold of 0 ns and a set-up of 2 ns at the
+CLK pin, with a propagated clock.
 
 ## 4. Use
 
@@ -159,7 +163,7 @@ make read      # builds the netlists, the sequencer, its flow and the layout, ru
 make test      # installs the Python packages and passes the tests
 ```
 
-`make all` takes the sequencer through the OpenROAD flow once (about 80 s),
+`make all` takes the sequencer through the OpenROAD flow once (about 70 s),
 because the power-down, power and energy benches simulate its routed gates.
 Single benches run with `make column`, `make sa-offset`, `make powerdown`,
 `make logic` and `make flow`, and the whole sign-off with `make signoff`.
