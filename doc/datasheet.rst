@@ -618,8 +618,10 @@ group with the dummy column, the five MIM capacitors over the array, then
 the column selects, the share network and reference, the sense amplifier
 with its replica gates and the output latch, whose set and clear inputs sit
 in the sense amplifier's last two rows. The four strips are shown below,
-abutted as in the macro. The decoder, the phase generator, the header and
-the sequencer are not drawn yet.
+abutted as in the macro. The decoder, the phase generator and the header are
+not drawn yet. The OpenROAD flow places and routes the sequencer alone in a
+36.1 um square, with 455 um2 of cells at 45% utilisation (the flow of the CI
+run at 0f8e5a3), but it is not yet placed with the strips.
 
 .. image:: group_strips_layout.png
    :width: 60%
