@@ -785,6 +785,16 @@ read bench's REF error is 1.55%, 1.73% and 2.12% at tt, slow and fast, against
 1.52%, 1.82% and 2.10% before. The clock-to-output row stays unmet at slow
 with 1.77 ns.
 
+7.10 Model bench read the wrong word through the clock gate
+------------------------------------------------------------
+With the address behind its clock gate, the model bench of the read path
+found 47 of 64 words wrong. The bench raised RD and changed A at the very
+time of the rising edge that samples them. In Icarus the state flops saw the
+new RD at that edge while the gate's latch had already closed on the old
+one, so RD1 rose and the address flops kept the former word. The bench now
+changes RD and A 1 ns after an edge, as the pin table allows, and reads
+every word.
+
 8. Energy benches
 =================
 

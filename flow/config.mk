@@ -25,11 +25,11 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.50
 
 # ---------------------------------------------------------------- clock tree
-# The OR with PD drives the six state flops and the address clock gate, and
-# the gate drives the six address flops, each within a block 36 um
-# across. CTS would give each of those two nets a root and a leaf buffer,
-# four more switching stages before RA, so it is pointed at the CLK port
-# alone, whose one sink is the OR, and builds no tree.
+# The OR with PD drives the four state flops, their two falling-edge copies
+# and the address clock gate, and the gate drives the six address flops, all
+# within a block 36 um across. CTS would give each of those two nets a root
+# and a leaf buffer, four more switching stages before RA, so it is pointed
+# at the CLK port alone, whose one sink is the OR, and builds no tree.
 export CTS_ARGS = -clk_nets CLK
 
 # ---------------------------------------------------------------- ports

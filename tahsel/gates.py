@@ -108,12 +108,10 @@ def read_spef(text):
         fields = line.split()
         if not fields:
             continue
-        if fields[0] == "*NAME_MAP":
-            in_map = True
-        elif in_map and re.fullmatch(r"\*\d+", fields[0]) and len(fields) == 2:
+        if fields[0].startswith("*") and not re.fullmatch(r"\*\d+", fields[0]):
+            in_map = fields[0] == "*NAME_MAP"
+        elif in_map and len(fields) == 2:
             names[fields[0]] = net_key(fields[1])
-        elif fields[0].startswith("*") and fields[0] != "*D_NET":
-            in_map = False
         if fields[0] == "*D_NET":
             if len(fields) != 3:
                 raise GatesError(f"unreadable SPEF line '{line}'")
@@ -171,9 +169,9 @@ def sequencer_spice(cdl_text, library_text, wires):
     unknown = sorted(set(wires) - set(keys))
     if unknown:
         raise GatesError(f"SPEF nets {' '.join(unknown[:5])} are not in the CDL")
-    wire_lines = [f"Cwire{number} {names[keys[key]]} VSS {wires[key]:.4g}"
-                  for number, key in enumerate(sorted(wires, key=lambda key: names[keys[key]]))
-                  if keys[key] not in ("VSS", "VDD") and wires[key] > 0]
+    wired = sorted((names[keys[key]], farads) for key, farads in wires.items()
+                   if keys[key] not in ("VSS", "VDD") and farads > 0)
+    wire_lines = [f"Cwire{number} {net} VSS {farads:.4g}" for number, (net, farads) in enumerate(wired)]
 
     out = ["* " + "-" * 77,
            "* tahsel_sequencer_gates.spice    Routed sequencer in kit cells",
