@@ -11,7 +11,7 @@ CONTENTS  = tests/cases/mixed_pattern.hex
 
 GROUPS    = 0 1 2 3
 GENERATED = $(foreach g,$(GROUPS),netlist/array_slice_g$(g).spice netlist/group_slice_g$(g).spice netlist/word_load_g$(g).spice)
-STIMULUS  = benches/read_stimulus.spice benches/column_stimulus.spice
+STIMULUS  = benches/read_stimulus.spice benches/column_stimulus.spice benches/hold_stimulus.spice
 DECKS     = $(foreach g,1 2 3,benches/column_g$(g).sp benches/column_stimulus_g$(g).spice)
 SEQUENCER = build/rtl/tahsel_sequencer.vvp
 LAYOUT    = $(foreach g,$(GROUPS),build/gds/group_slice_g$(g).gds)
@@ -92,9 +92,9 @@ signoff: deps all
 .PHONY: crossings crossing-runs
 
 CROSSINGS        = crossings/tahsel_crossings.toml
-CROSSING_CORNERS = tt ss_hot_low ff_hot_low ss_cold_high sf_cold_low fs_cold_low sf_hot_high fs_hot_high ss_rc_low ff_rc_high
+CROSSING_CORNERS = tt ss_hot_low ff_hot_low ss_cold_high ff_cold_high sf_cold_low fs_cold_low sf_hot_high fs_hot_high ss_rc_low ff_rc_high
 CROSSING_JOBS   ?= 3
-CROSSING_LOGS    = $(foreach bench,sa_offset column powerdown,$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+CROSSING_LOGS    = $(foreach bench,sa_offset column powerdown sequencer_hold,$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 CROSSING_LOGS   += build/crossings/column.slow_duty45.log build/crossings/column.slow_duty55.log
 CROSSING_LOGS   += build/crossings/read.slow_duty45.log build/crossings/read.slow_duty55.log
 

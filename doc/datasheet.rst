@@ -343,6 +343,12 @@ net's routed wire. The source column gives what each figure was simulated on.
      - 1.77
      - 0.59
      - sequencer_timing, kit cells
+   * - reads of the routed sequencer with a wrong RA or no RD1 or RD2, RD and A at 2 ns set-up and 0 ns hold
+     - 0 (project)
+     - 0
+     - 0
+     - 0
+     - sequencer_hold, kit cells
 
 The sequencer's own rows come from the same run. The logic bench (Icarus, the
 sequencer around the model, 163 reads) found no failure, and the reset test
@@ -352,7 +358,9 @@ violation, with set-up and hold slack of 0.043 ns and 0.133 ns at the slow
 library and 1.720 ns and 0.067 ns at the fast one. Every planted fault was
 caught. The routed sequencer takes 1.77 ns from CLK to RA at slow on
 transistors, against the 1.30 ns project row, which stands in
-``signoff/pending``.
+``signoff/pending``. With RD and A valid from 2 ns before each READ1 edge to
+0 ns after it, the routed sequencer on transistors took every read request
+and address right at the three corners, and at every crossing of section 5.3.
 
 At 1.4 V every column sample read correctly, and the slowest took 8.52 ns
 from the sense edge to DOUT, inside the 10 ns aim of that supply.

@@ -644,9 +644,9 @@ later at slow, through the OR with PD and the tree. A mux2 load select took
 and hold at slow was -0.65 ns. Input buffers chosen for the better of their
 own set-up and hold brought it to +0.34 ns. The address now sits behind a
 clock gate (note 7.9), which delays its flops' clock to 1.48 ns at the slow
-library, so each address input takes a dlygate4sd3_1 from a longer list of
-candidates. After global route the swap keeps the cell's width, because a
-wider cell there overlapped a flop and stopped the fill step.
+library, so each input now takes a chain of two cells (note 7.11). After
+global route the swap keeps each cell's width, because a wider cell there
+overlapped a flop and stopped the fill step.
 
 7.4 Output buffers became delay cells
 -------------------------------------
@@ -660,8 +660,10 @@ The d_cosim wrapper took 1.30 ns from CLK to every output, the routed
 netlist on transistors at slow, while the flow's timing gave about twice as
 much for the same outputs. Each output of the wrapper, and each stand-in
 source of the column bench, now takes the larger of the two figures at slow,
-counted from the edge that launches it. Table 1 gives them for the present
-sequencer.
+counted from the edge that launches it and rounded up to 10 ps. It is not
+lowered when the flow's figure falls by a few picoseconds, and RA went from
+2.96 to 2.97 ns when the input chains of note 7.11 moved the placement. Table
+1 gives the figures of the present sequencer.
 
 .. list-table:: Table 1. Slow clock-to-output of the sequencer (ns)
    :header-rows: 1
@@ -671,31 +673,31 @@ sequencer.
      - Transistors, ss, 1.5 V
      - Wrapper
    * - RD1
-     - 2.37
+     - 2.364
      - 1.44
      - 2.37
    * - RD2
-     - 2.29
+     - 2.280
      - 1.34
      - 2.29
    * - RA (worst bit)
-     - 2.96
+     - 2.963
      - 1.77
-     - 2.96
+     - 2.97
    * - RD1N, from the falling edge
-     - 2.79
+     - 2.782
      - 1.54
      - 2.79
    * - RD2N, from the falling edge
-     - 2.79
-     - 1.55
+     - 2.790
+     - 1.54
      - 2.80
    * - HDR_ON
-     - 2.31
-     - 1.40
+     - 2.302
+     - 1.38
      - 2.32
    * - CLAMP
-     - 3.35
+     - 3.341
      - 1.20
      - 3.35
 
@@ -794,6 +796,77 @@ new RD at that edge while the gate's latch had already closed on the old
 one, so RD1 rose and the address flops kept the former word. The bench now
 changes RD and A 1 ns after an edge, as the pin table allows, and reads
 every word.
+
+7.11 Hold of RD and A on transistors
+------------------------------------
+At slow the whole macro read 123 of 268 bits wrong when RD and A changed
+0.3 ns after the sampling edge, which the pin table allows (0 ns hold). On
+the routed gates as transistors, the address flops' clock came 0.96 ns after
+the CLK pin (0.40 ns through the OR with PD, 0.55 ns through the dlclkp),
+while A reached their D inputs through one dlygate4sd3_1 in 0.43 ns, so they
+took the next address. The flow met this hold with 0.13 ns to spare, because
+the ss_n40C_1v44 Liberty gives that cell 1.61 ns against 1.48 ns for the
+clock path. Its Liberty delay at slow is 3.7 times its transistor delay,
+where the other delay cells and the clock path sit between 1.5 and 2.1
+times. Every transistor bench of the routed gates changed RD and A 1 ns after
+the edge, and the read bench's RTL in d_cosim has no input timing, so no
+bench showed it.
+
+``benches/sequencer_hold.sp`` now runs the routed gates as transistors with
+their junction areas and wire, with RD and A valid from 2 ns before each
+READ1 edge to 0 ns after it and then the complement, and counts the reads
+whose RA is not the sampled word or whose RD1 or RD2 is missing (row
+``sequencer_hold``, 0 allowed). Before the repair it counted 8 of 8 at slow
+and none at tt and fast. The crossings run it at every corner, with
+ff, 1.95 V, -40 C added.
+
+The steps, each through the flow and this bench at slow:
+
+- Without dlygate4sd3_1 in the input list, the best single cell
+  (clkdlybuf4s50_2) left the flow -0.07 ns of hold at slow before global
+  route, and the bench failed 6 of 8 reads with A changed 0.2 ns before the
+  edge.
+- An own OR and a dlclkp_2 for the address clock gave the CLK port two sinks,
+  so CTS built a clkbuf_2 tree in front of both ORs and the address clock
+  still came 1.48 ns after CLK in the flow.
+- Each input now takes two cells, the input buffer and a delay cell behind
+  it, and ``flow/input_cells.tcl`` tries every pair of the list for the most
+  of the smaller of its hold and set-up slack, hold being least at the fast
+  library and set-up at the slow one. A takes clkdlybuf4s50_2 and
+  clkdlybuf4s25 (2.24 ns in the slow Liberty, 1.52 ns on transistors at
+  slow), and RD clkdlybuf4s25_1 and clkbuf_2.
+
+The flow leaves A 0.18 to 0.19 ns of hold at the fast library and 0.14 to
+0.24 ns of set-up at the slow one, RD 0.20 and 0.13 ns. The fast Liberty and
+the transistors agree within 0.05 ns on these paths, while the slow Liberty
+is 1.5 times slower than the transistors, so hold at the fast corners is the
+smaller margin on transistors. Table 2 gives the margins of the bench on the
+routed gates at every corner of the sign-off and the crossings, found in
+steps of 0.1 ns for hold (RD and A changed that much before the edge) and
+with set-ups of 1.0 and 0.6 ns (scratch runs of the bench's deck at the
+working tree of this repair, not part of CI).
+
+.. list-table:: Table 2. Margins of RD and A on the routed gates as transistors
+   :header-rows: 1
+
+   * - Corners
+     - Hold margin (ns)
+     - Set-up margin (ns)
+   * - fast, ff 1.95 V -40 C, ff 1.95 V 85 C high R and C
+     - at least 0.1, under 0.2
+     - at least 1.4
+   * - tt, ss 1.95 V -40 C, sf 1.95 V 85 C, fs 1.95 V 85 C
+     - at least 0.2, under 0.3
+     - at least 1.4
+   * - ff 1.5 V 85 C, sf 1.5 V -40 C, fs 1.5 V -40 C
+     - at least 0.3
+     - at least 1.4
+   * - slow, ss 1.5 V 85 C, ss 1.5 V -40 C low R and C
+     - at least 0.3
+     - at least 1.0, under 1.4
+
+The reads through the input chains raise ``read_power`` from 197.3 to
+199.4 uW at tt (``signoff sim`` at the working tree of this repair).
 
 8. Energy benches
 =================

@@ -355,6 +355,12 @@ Findings marked as later work are not taken up by the present design.
      - Output flops hold the state, the address is clock-gated, no clock
        tree (note 7.9).
      - ``read_power`` at tt
+   * - G16
+     - RD and A met their 0 ns hold in the Liberty only. On transistors at
+       slow the address flops took the next word.
+     - breaks every read row at slow
+     - Two-cell input chains without dlygate4sd3_1 (note 7.11).
+     - ``sequencer_hold`` at every corner
 
 5. Review of the plan beyond the specification
 ==============================================

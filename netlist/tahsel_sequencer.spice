@@ -57,5 +57,5 @@ Acontrols [hdr_on_d clamp_d rd1_d rd1n_d rd2_d rd2n_d ra5_d ra4_d ra3_d ra2_d ra
 .model sequencer_rd1n    d_buffer rise_delay=2679p fall_delay=2679p
 .model sequencer_rd2     d_buffer rise_delay=2179p fall_delay=2179p
 .model sequencer_rd2n    d_buffer rise_delay=2689p fall_delay=2689p
-.model sequencer_ra      d_buffer rise_delay=2849p fall_delay=2849p
+.model sequencer_ra      d_buffer rise_delay=2859p fall_delay=2859p
 .ends tahsel_sequencer

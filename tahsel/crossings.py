@@ -20,6 +20,7 @@ FIGURES = {
     "column": ["misreads", "t_sense_ns", "margin_one_mv", "margin_zero_mv", "share_spread_mv"],
     "powerdown": ["i_gated_na", "i_standby_na", "vddg_slope_mv_us"],
     "read": ["errors", "t_sense_ns", "margin_one_mv", "margin_zero_mv", "wake_clocks", "ref_error_pct"],
+    "sequencer_hold": ["misses"],
 }
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 

@@ -1,10 +1,10 @@
 # -----------------------------------------------------------------------------
 # stimulus.py    Pin stimulus and timing plan of the read bench
 # -----------------------------------------------------------------------------
-"""python3 -m tahsel.stimulus read|column OUTFILE
+"""python3 -m tahsel.stimulus read|column|hold OUTFILE
 
-Writes the pin sources of the read bench, or the flop stand-ins of the column bench. The same plan tells the measurement
-which word each read returns and where its edges are.
+Writes the pin sources of the read bench, the flop stand-ins of the column bench, or the pin sources and figures of the
+sequencer's hold bench. The same plan tells the measurement which word each read returns and where its edges are.
 """
 
 import dataclasses
@@ -98,9 +98,9 @@ def _pwl(changes, start, shift=""):
     return " ".join(f"{time} {value}" for time, value in points)
 
 
-def _level_changes(levels):
-    """Times at which a list of (time, level) steps changes the level, from 0."""
-    changes, level = [], 0
+def _level_changes(levels, start=0):
+    """Times at which a list of (time, level) steps changes the level from `start`."""
+    changes, level = [], start
     for time, value in levels:
         if value != level:
             changes.append(time)
@@ -161,7 +161,7 @@ CLOCK_TO_OUTPUT = {
     "RD1N":   2.79e-9,
     "RD2":    2.29e-9,
     "RD2N":   2.80e-9,
-    "RA":     2.96e-9,
+    "RA":     2.97e-9,
 }
 COLUMN_WORDS = (12, 0, 12, 0)
 COLUMN_FIRST_READ_EDGE = 2
@@ -204,11 +204,82 @@ def column_sources(words=COLUMN_WORDS, name="column_stimulus.spice"):
     return "\n".join(lines) + "\n"
 
 
+# Hold bench: the routed sequencer alone, with RD and A valid from the pin
+# table's set-up before each READ1 edge to its hold after it, and then the
+# complement. Each word comes twice, so a late sample (hold) and an early one
+# (set-up) both change every bit that the read checks.
+HOLD_SETUP = 2e-9
+HOLD_HOLD = 0.0
+HOLD_WORDS = (0x2A, 0x2A, 0x15, 0x15, 0x3F, 0x3F, 0x00, 0x00)
+HOLD_FIRST_READ_EDGE = WAKE_EDGE + 2
+ADDRESS_MASK = (1 << ADDRESS_BITS) - 1
+
+
+def hold_read_edges(words=HOLD_WORDS):
+    """READ1 edge of each read of the hold bench, back to back after the wake."""
+    return [HOLD_FIRST_READ_EDGE + 2 * index for index in range(len(words))]
+
+
+def hold_stop_time(words=HOLD_WORDS):
+    return edge(hold_read_edges(words)[-1] + 2)
+
+
+def hold_check_time(read_edge):
+    """A read is checked a quarter period after its READ2 edge.
+
+    RD1N, the falling-edge copy of RD1, is still high there, RD2 is high and
+    RA holds the sampled word.
+    """
+    return edge(read_edge + 1) + PERIOD / 4
+
+
+def hold_sources(words=HOLD_WORDS):
+    """Pin sources of the hold bench, and one miss figure a read.
+
+    A read misses when RD1N or RD2 is low at its check time or any RA bit
+    differs from the sampled word there.
+    """
+    read_edges = hold_read_edges(words)
+    opens = [edge(index) - HOLD_SETUP for index in read_edges]
+    closes = [edge(index) + HOLD_HOLD for index in read_edges]
+    address_steps = []
+    for open_time, close_time, word in zip(opens, closes, words):
+        address_steps += [(open_time, word), (close_time, word ^ ADDRESS_MASK)]
+    start = words[0] ^ ADDRESS_MASK
+    lines = _opening("hold_stimulus.spice", "Pin sources and figures of the sequencer's hold bench") + [
+        f"Vpd pd_source 0 PWL({_pwl([edge(WAKE_EDGE) - PD_SETUP], 1)})",
+        f"Rpd pd_source PD {SOURCE_OHMS}",
+        f"Vrd rd_source 0 PWL({_pwl(sorted(opens + closes), 0)})",
+        f"Rrd rd_source RD {SOURCE_OHMS}",
+    ]
+    for bit in range(ADDRESS_BITS):
+        steps = [(time, (word >> bit) & 1) for time, word in address_steps]
+        level = (start >> bit) & 1
+        lines.append(f"Va{bit} a{bit}_source 0 PWL({_pwl(_level_changes(steps, level), level)})")
+        lines.append(f"Ra{bit} a{bit}_source A{bit} {SOURCE_OHMS}")
+
+    lines += ["", "* Wrong outputs of each read, counted at its check time"]
+    for number, word in enumerate(words, start=1):
+        terms = ["u(vdd/2-v(RD1N))", "u(vdd/2-v(RD2))"]
+        for bit in range(ADDRESS_BITS):
+            terms.append(f"u(vdd/2-v(RA{bit}))" if (word >> bit) & 1 else f"u(v(RA{bit})-vdd/2)")
+        lines.append(f"Bwrong{number} wrong{number} 0 V='min(1, {' + '.join(terms)})'")
+
+    lines += ["", f".tran 0.02n {hold_stop_time(words) * 1e9:.4f}n", ""]
+    for number, index in enumerate(read_edges, start=1):
+        lines.append(f".meas tran miss_{number} FIND v(wrong{number}) AT={hold_check_time(index) * 1e9:.4f}n")
+    lines.append(f".meas tran misses PARAM='{' + '.join(f'miss_{number}' for number in range(1, len(words) + 1))}'")
+    return "\n".join(lines) + "\n"
+
+
+WRITERS = {"read": sources, "column": column_sources, "hold": hold_sources}
+
+
 def main(argv):
-    if len(argv) != 2 or argv[0] not in ("read", "column"):
+    if len(argv) != 2 or argv[0] not in WRITERS:
         print(__doc__.strip().splitlines()[0], file=sys.stderr)
         return 2
-    Path(argv[1]).write_text(sources() if argv[0] == "read" else column_sources())
+    Path(argv[1]).write_text(WRITERS[argv[0]]())
     return 0
 
 

@@ -51,6 +51,16 @@ def test_a_minimum_is_judged_too(tmp_path):
     assert "missed margin_one_mv 119.5 (at least 120)" in crossings.table(tmp_path, BOUNDS)
 
 
+def test_hold_misses_are_judged(tmp_path):
+    bounds = crossings.limits()
+    assert bounds["misses"] == (-math.inf, 0)
+    write(tmp_path, "sequencer_hold.ff_cold_high.log", "sequencer_hold ff_cold_high: miss_1=0, misses=0\nexit status 0\n")
+    write(tmp_path, "sequencer_hold.ss_hot_low.log", "sequencer_hold ss_hot_low: miss_1=1, misses=8\nexit status 0\n")
+    lines = crossings.table(tmp_path, bounds).splitlines()
+    assert next(line for line in lines if line.startswith("ff_cold_high")).endswith("pass")
+    assert next(line for line in lines if line.startswith("ss_hot_low")).endswith("missed misses 8 (at most 0)")
+
+
 def test_failed_run_is_recorded(tmp_path):
     write(tmp_path, "powerdown.fast.log", "powerdown fast: ngspice: error: standby current 1E-09 A is below the "
                                           "header current 2E-09 A; see run.log\nexit status 1\n")

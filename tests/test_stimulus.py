@@ -41,6 +41,7 @@ def test_plan_reads_on_alternate_edges_after_wake():
 def test_committed_sources_match_the_generator():
     assert Path("benches/read_stimulus.spice").read_text() == stimulus.sources()
     assert Path("benches/column_stimulus.spice").read_text() == stimulus.column_sources()
+    assert Path("benches/hold_stimulus.spice").read_text() == stimulus.hold_sources()
 
 
 def test_column_reads_one_zero_one_zero_in_group_zero():
@@ -103,3 +104,51 @@ def test_pins_follow_the_power_down_plan():
            "2710.9000n {vdd} 2711.1000n 0)" in text
     # RD requests the cut read at edge 132, then word 61 at edge 138
     assert "2650.9000n {vdd} 2651.1000n 0 2730.9000n 0 2731.1000n {vdd} 2770.9000n {vdd} 2771.1000n 0)" in text
+
+
+def _pwl_times(text, name):
+    """Transition centres (ns) of one PWL source of the generated text."""
+    line = next(line for line in text.splitlines() if line.startswith(f"V{name} "))
+    values = line.split("PWL(")[1].rstrip(")").split()
+    times = [float(value.rstrip("n")) for value in values[2::2]]
+    return [round((a + b) / 2, 4) for a, b in zip(times[::2], times[1::2])]
+
+
+def test_hold_sources_open_at_set_up_and_close_at_hold():
+    text = stimulus.hold_sources()
+    # READ1 edges at 90, 130, ... ns; RD and A valid from 2 ns before to 0 ns after
+    assert _pwl_times(text, "rd")[:4] == [88.0, 90.0, 128.0, 130.0]
+    # 0x2A twice: A0 is 0 from 88 to 90 ns and from 128 to 130 ns, 1 between
+    assert _pwl_times(text, "a0")[:4] == [88.0, 90.0, 128.0, 130.0]
+    assert "Va0 a0_source 0 PWL(0 {vdd}" in text
+    # 0x2A then 0x15: A1 is 1 while 0x2A is valid, and low again from 168 ns
+    assert _pwl_times(text, "a1")[:5] == [88.0, 90.0, 128.0, 130.0, 170.0]
+
+
+def test_hold_words_come_in_pairs_and_take_both_values_of_every_bit():
+    # A word sampled twice follows its own complement, so a sample taken too
+    # early (set-up) or too late (hold) changes every bit that the read checks.
+    words = stimulus.HOLD_WORDS
+    assert words[::2] == words[1::2]
+    for bit in range(stimulus.ADDRESS_BITS):
+        assert {(word >> bit) & 1 for word in words} == {0, 1}
+
+
+def test_hold_misses_check_each_bit_of_its_word():
+    text = stimulus.hold_sources()
+    wrong = [line for line in text.splitlines() if line.startswith("Bwrong")]
+    assert len(wrong) == len(stimulus.HOLD_WORDS)
+    # 0x2A: RA1, RA3 and RA5 must be high, RA0, RA2 and RA4 low
+    assert "u(vdd/2-v(RA1))" in wrong[0] and "u(v(RA0)-vdd/2)" in wrong[0]
+    assert "u(vdd/2-v(RA0))" not in wrong[0]
+    # 0x15 the other way round
+    assert "u(vdd/2-v(RA0))" in wrong[2] and "u(v(RA1)-vdd/2)" in wrong[2]
+    assert all("u(vdd/2-v(RD1N))" in line and "u(vdd/2-v(RD2))" in line for line in wrong)
+
+
+def test_hold_check_falls_in_read2():
+    # READ1 edge 4 at 90 ns: READ2 edge at 110 ns, checked 5 ns later
+    assert abs(stimulus.hold_check_time(4) - 115e-9) < 1e-15
+    text = stimulus.hold_sources()
+    assert ".meas tran miss_1 FIND v(wrong1) AT=115.0000n" in text
+    assert text.rstrip().endswith("misses PARAM='miss_1 + miss_2 + miss_3 + miss_4 + miss_5 + miss_6 + miss_7 + miss_8'")

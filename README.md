@@ -93,6 +93,7 @@ as well.
 | model against transistors, sense difference, worst of 8 reads (mV) | at most 15 | 3.32 | 2.51 | 2.64 | model against extracted |
 | smallest MIM capacitor of group 0 (fF) | at least 20 (project) | 26.6 | 31.3 | 22.5 | model_spread, extracted |
 | CLK to RD1, RD2 and RA of the routed sequencer (ns) | at most 1.30 (project) | 0.76 | 1.77 | 0.59 | sequencer_timing, kit cells |
+| reads of the routed sequencer with a wrong RA or no RD1 or RD2, RD and A at 2 ns set-up and 0 ns hold | 0 (project) | 0 | 0 | 0 | sequencer_hold, kit cells |
 | failures of the sequencer's logic bench (163 reads) | 0 | 0 | | | logic, Icarus |
 | outputs unknown after reset, PD high from time 0 | 0 | 0 | | | logic, Icarus |
 | violations after detailed routing | 0 | 0 | | | flow, sky130hd |
@@ -145,7 +146,9 @@ RD and A may change as soon as the rising edge has passed the CLK pin, as they
 do from flops on the same clock. The sequencer's flops see a later edge,
 through CLK OR PD, and the address flops through a clock gate as well, so the
 flow's constraints hold RD and A to a hold of 0 ns and a set-up of 2 ns at the
-CLK pin, with a propagated clock.
+CLK pin, with a propagated clock. Each of them reaches its flops through two
+delay cells, and the `sequencer_hold` bench holds them to the same set-up
+and hold on the routed gates as transistors.
 
 ## 4. Use
 
