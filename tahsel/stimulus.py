@@ -123,6 +123,22 @@ def _opening(name, title):
     ]
 
 
+def _pin_sources(pd_changes, rd_changes, address_steps, start=0):
+    """PD, RD and A through their source resistors; A starts at word `start`."""
+    lines = [
+        f"Vpd pd_source 0 PWL({_pwl(pd_changes, 1)})",
+        f"Rpd pd_source PD {SOURCE_OHMS}",
+        f"Vrd rd_source 0 PWL({_pwl(rd_changes, 0)})",
+        f"Rrd rd_source RD {SOURCE_OHMS}",
+    ]
+    for bit in range(ADDRESS_BITS):
+        steps = [(time, (word >> bit) & 1) for time, word in address_steps]
+        level = (start >> bit) & 1
+        lines.append(f"Va{bit} a{bit}_source 0 PWL({_pwl(_level_changes(steps, level), level)})")
+        lines.append(f"Ra{bit} a{bit}_source A{bit} {SOURCE_OHMS}")
+    return lines
+
+
 def sources():
     reads, wakes = plan()
     first_reads = reads[:-1]
@@ -138,16 +154,8 @@ def sources():
     rd_changes = [first_request, last_request, second_request, second_request + 2 * PERIOD]
 
     address_steps = [(edge(read.sense_edge - 2) - PERIOD + INPUT_DELAY, read.word) for read in reads]
-    lines = _opening("read_stimulus.spice", "Pin sources of the read bench") + [
-        f"Vpd pd_source 0 PWL({_pwl(pd_changes, 1)})",
-        f"Rpd pd_source PD {SOURCE_OHMS}",
-        f"Vrd rd_source 0 PWL({_pwl(rd_changes, 0)})",
-        f"Rrd rd_source RD {SOURCE_OHMS}",
-    ]
-    for bit in range(ADDRESS_BITS):
-        steps = [(time, (word >> bit) & 1) for time, word in address_steps]
-        lines.append(f"Va{bit} a{bit}_source 0 PWL({_pwl(_level_changes(steps), 0)})")
-        lines.append(f"Ra{bit} a{bit}_source A{bit} {SOURCE_OHMS}")
+    lines = _opening("read_stimulus.spice", "Pin sources of the read bench")
+    lines += _pin_sources(pd_changes, rd_changes, address_steps)
     return "\n".join(lines) + "\n"
 
 
@@ -246,17 +254,8 @@ def hold_sources(words=HOLD_WORDS):
     for open_time, close_time, word in zip(opens, closes, words):
         address_steps += [(open_time, word), (close_time, word ^ ADDRESS_MASK)]
     start = words[0] ^ ADDRESS_MASK
-    lines = _opening("hold_stimulus.spice", "Pin sources and figures of the sequencer's hold bench") + [
-        f"Vpd pd_source 0 PWL({_pwl([edge(WAKE_EDGE) - PD_SETUP], 1)})",
-        f"Rpd pd_source PD {SOURCE_OHMS}",
-        f"Vrd rd_source 0 PWL({_pwl(sorted(opens + closes), 0)})",
-        f"Rrd rd_source RD {SOURCE_OHMS}",
-    ]
-    for bit in range(ADDRESS_BITS):
-        steps = [(time, (word >> bit) & 1) for time, word in address_steps]
-        level = (start >> bit) & 1
-        lines.append(f"Va{bit} a{bit}_source 0 PWL({_pwl(_level_changes(steps, level), level)})")
-        lines.append(f"Ra{bit} a{bit}_source A{bit} {SOURCE_OHMS}")
+    lines = _opening("hold_stimulus.spice", "Pin sources and figures of the sequencer's hold bench")
+    lines += _pin_sources([edge(WAKE_EDGE) - PD_SETUP], sorted(opens + closes), address_steps, start)
 
     lines += ["", "* Wrong outputs of each read, counted at its check time"]
     for number, word in enumerate(words, start=1):
