@@ -67,6 +67,11 @@ entry use the nominal resistors and capacitors.
      - 1.95
      - 85
      - nominal
+   * - ff_cold_high
+     - ff
+     - 1.95
+     - -40
+     - low
    * - ss_rc_low
      - ss
      - 1.5
@@ -81,7 +86,7 @@ entry use the nominal resistors and capacitors.
 2. Benches
 ==========
 
-Four benches cover the blocks. Each runs without mismatch
+Five benches cover the blocks. Each runs without mismatch
 samples.
 
 .. list-table::
@@ -106,6 +111,10 @@ samples.
    * - read
      - whole macro with the sequencer, at slow with 45% and 55% duty only
      - wrong bits, sense delay (ns), margins (mV), wake clocks, REF error (%)
+   * - sequencer_hold
+     - routed sequencer as kit-cell transistors, RD and A at 2 ns set-up and
+       0 ns hold
+     - reads with a wrong RA or a missing RD1N or RD2
 
 The column bench also runs at the slow corner with a clock duty cycle of 45%
 and 55% (``--at duty=0.45`` and ``duty=0.55``). The deck's clock takes its high
@@ -189,6 +198,30 @@ ss_rc_low     0.002292    0.02144       -0.00108          pass
 tt            0.01829     0.04542       -0.01208          pass
 ============  ==========  ============  ================  ======
 
+.. rubric:: sequencer_hold
+
+The hold bench was added with the two-cell input chains of the sequencer
+(design note 7.11), together with the ff, 1.95 V, -40 C crossing. These runs
+are ``make build/crossings/sequencer_hold.CORNER.log`` for each crossing at
+commit 1d58c17, judged by the same script. The other benches have not been
+run at ff_cold_high yet.
+
+============  ======  ======
+case          misses  result
+============  ======  ======
+ff_cold_high  0       pass
+ff_hot_low    0       pass
+ff_rc_high    0       pass
+fs_cold_low   0       pass
+fs_hot_high   0       pass
+sf_cold_low   0       pass
+sf_hot_high   0       pass
+ss_cold_high  0       pass
+ss_hot_low    0       pass
+ss_rc_low     0       pass
+tt            0       pass
+============  ======  ======
+
 .. rubric:: read
 
 ===========  ======  ==========  =============  ==============  ===========  =============  ======================================
@@ -211,6 +244,9 @@ The whole read at slow with a 45% and a 55% clock duty cycle reads every word
 with 432 mV or more of margin and wakes in 4 clocks. Its REF lies 4.8% above
 half of V_CS on the drawn group, as at the slow corner itself (design note
 5.9), against the 2% row that stands in the pending list.
+
+The routed sequencer takes every read request and address right at every
+crossing with RD and A at the pin table's 2 ns set-up and 0 ns hold.
 
 The header current is largest at ff, 1.95 V, 85 C (1.72 nA), far below the
 500 nA row. The standby current is above the header current at every

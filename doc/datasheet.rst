@@ -149,12 +149,13 @@ routed kit cells in transistors with their junction areas and wire).
      - 1.73
      - 500 at fast
    * - standby, all of VDD, sequencer included
-     - 0.60
-     - 7.25
+     - 0.69
+     - 8.42
      -
 
 The fast figures are from the CI run of section 5 and the tt figures from the
-power-down run of ``make frame-energy`` at the same commit (section 6.2).
+power-down run of ``make frame-energy`` at commit bf06962 (section 6.2), whose
+circuits, flow and benches are those of the CI run.
 
 5. Results
 ==========
@@ -194,7 +195,7 @@ kit's resistors and capacitors.
 -----------
 
 The table below gives the figures of one whole CI run (``.ci/run`` on a clean
-clone with an empty HOME, 2026-12-24, commit 0f8e5a3, 1018 s on 8 cores). The four
+clone with an empty HOME, 2026-12-24, commit 1d58c17, 977 s on 8 cores). The four
 groups are drawn and extracted by ``signoff`` (capacitance only) in every
 transistor bench. The decoder, the phase generator and the header are
 schematics with estimated wire loads, and the sequencer runs in d_cosim in
@@ -220,13 +221,13 @@ net's routed wire. The source column gives what each figure was simulated on.
    * - sense edge to valid DOUT, worst read and bit (ns)
      - at most 10
      - 2.42
-     - 4.97
+     - 4.98
      - 1.88
      - read, extracted
    * - GBL above REF at SAE, worst 1 read (mV)
      - at least 120
      - 562
-     - 453
+     - 452
      - 604
      - read, extracted
    * - REF above GBL at SAE, worst 0 read (mV)
@@ -255,8 +256,8 @@ net's routed wire. The source column gives what each figure was simulated on.
      - read, extracted
    * - REF against half of V_CS, worst 1 read (%)
      - at most 2 (project)
-     - 1.55
-     - 1.73
+     - 1.52
+     - 1.82
      - 2.12
      - read, extracted
    * - SHARE low to SPLIT high, smallest (ns)
@@ -273,7 +274,7 @@ net's routed wire. The source column gives what each figure was simulated on.
      - read, extracted
    * - supply power with the routed sequencer, 16 reads (uW)
      - at most 250 at tt
-     - 197.3
+     - 199.4
      -
      -
      - read_power, extracted
@@ -287,7 +288,7 @@ net's routed wire. The source column gives what each figure was simulated on.
      -
      -
      -
-     - 7.25
+     - 8.42
      - powerdown, extracted
    * - sense amplifier offset sigma, 100 samples (mV)
      - at most 10
@@ -322,7 +323,7 @@ net's routed wire. The source column gives what each figure was simulated on.
    * - BL, GBL and CS0 spread at the end of share (mV)
      - at most 10 (project)
      -
-     - 7.48
+     - 7.50
      -
      - column, extracted
    * - model against transistors, sense difference, worst of 8 reads (mV)
@@ -354,8 +355,8 @@ The sequencer's own rows come from the same run. The logic bench (Icarus, the
 sequencer around the model, 163 reads) found no failure, and the reset test
 left no output unknown with PD high from time zero. The OpenROAD flow
 (sky130hd, ss_n40C_1v44 and ff_n40C_1v95 with a 5% derate) left no routing
-violation, with set-up and hold slack of 0.043 ns and 0.133 ns at the slow
-library and 1.720 ns and 0.067 ns at the fast one. Every planted fault was
+violation, with set-up and hold slack of 0.037 ns and 0.701 ns at the slow
+library and 1.656 ns and 0.067 ns at the fast one. Every planted fault was
 caught. The routed sequencer takes 1.77 ns from CLK to RA at slow on
 transistors, against the 1.30 ns project row, which stands in
 ``signoff/pending``. With RD and A valid from 2 ns before each READ1 edge to
@@ -382,6 +383,11 @@ have not been run again since. The column bench at slow with 45% and 55% duty
 armed sense edge, with group 0 as its schematic and before the faster sense
 path, without a misread, and left 4.79 ns of CS0 precharge after the reset at
 45% duty.
+
+The sequencer's hold bench (``sequencer_hold``) ran at the ten crossings and
+at ff, 1.95 V, -40 C on the routed gates of commit 1d58c17, and every read
+took its request and address right with RD and A at 2 ns set-up and 0 ns
+hold.
 
 5.4 Model
 ---------
@@ -479,7 +485,7 @@ energies include leakage. The table below gives the energy per read.
      - 7.44
    * - CSBL, phase generation
      - 2.18
-     - 2.87
+     - 2.88
    * - CSBL, share networks and references
      - 1.63
      - 2.02
@@ -496,7 +502,7 @@ energies include leakage. The table below gives the energy per read.
      - 1.88
      - 2.57
    * - full swing, control
-     - 0.59
+     - 0.58
      - 0.79
    * - full swing, decoder
      - 0.20
@@ -505,19 +511,19 @@ energies include leakage. The table below gives the energy per read.
      - 0.98
      - 1.18
    * - sequencer, routed gates (drives either read)
-     - 1.17
-     - 1.51
+     - 1.25
+     - 1.62
    * - wake edge to the first read, CSBL (full swing)
-     - 3.99 (2.11)
-     - 5.57 (2.89)
+     - 4.00 (2.11)
+     - 5.62 (2.93)
 
 The blocks of each read add up to its supply energy within 1e-10 %. The
-figures come from ``make energy`` at commit 0f8e5a3 (sparse solver, the
+figures come from ``make energy`` at commit bf06962 (sparse solver, the
 groups as their schematics), and the fast column from the same bench at the
-fast corner. With the sequencer added, a CSBL read takes 6.56 pJ at tt, or
-164 uW at 25 million reads a second. The CI run of section 5.2, with the four
+fast corner. With the sequencer added, a CSBL read takes 6.65 pJ at tt, or
+166 uW at 25 million reads a second. The CI run of section 5.2, with the four
 groups extracted, gives 169.7 uW in the read bench without the sequencer
-(6.79 pJ a read) and 197.3 uW in the power row with it, so the extracted
+(6.79 pJ a read) and 199.4 uW in the power row with it, so the extracted
 groups add about 26% to the schematic's 5.40 pJ.
 
 .. image:: energy_per_read.png
@@ -576,7 +582,7 @@ it down for the rest of a 33 ms frame. The table below gives the energy of one
 frame and, beside it, the leakage over the same frame of the standard-cell
 table that the macro replaces (256 sky130_fd_sc_hd__dfxtp_1 and 84 mux4_1, a
 64-to-1 select of 16, 4 and 1 mux4_1 for each bit). The macro's figures come
-from ``make frame-energy`` at commit 0f8e5a3 (the energy bench, schematic, and
+from ``make frame-energy`` at commit bf06962 (the energy bench, schematic, and
 the power-down bench, the four groups extracted, at each corner), with the
 sequencer's energy added. The table's leakage is the
 ``cell_leakage_power`` of the kit's Liberty at tt_025C_1v80 and ff_100C_1v95,
@@ -591,17 +597,17 @@ clock or read energy.
      - tt
      - fast
    * - read energy with the sequencer (pJ)
-     - 6.56
-     - 8.95
+     - 6.65
+     - 9.06
    * - wake energy with the sequencer (pJ)
-     - 4.62
-     - 6.39
+     - 4.68
+     - 6.51
    * - standby current, macro down (nA)
-     - 0.60
-     - 7.25
+     - 0.69
+     - 8.42
    * - one frame: wake, 64 reads, down to 33 ms (nJ)
-     - 0.460
-     - 1.05
+     - 0.471
+     - 1.13
    * - standard-cell table leakage (nW)
      - 3.04
      - 9859
@@ -610,8 +616,8 @@ clock or read energy.
      - 325
 
 At tt the flop table leaks 0.100 nJ over a frame, about a fifth of the
-macro's 0.460 nJ, so at room temperature the table spends less. At the fast
-corner the table leaks 325 nJ, about 300 times the macro's frame. The macro's
+macro's 0.471 nJ, so at room temperature the table spends less. At the fast
+corner the table leaks 325 nJ, about 290 times the macro's frame. The macro's
 frame is mostly its reads at tt, and its reads and standby current in about
 equal parts at fast.
 
@@ -628,8 +634,8 @@ with its replica gates and the output latch, whose set and clear inputs sit
 in the sense amplifier's last two rows. The four strips are shown below,
 abutted as in the macro. The decoder, the phase generator and the header are
 not drawn yet. The OpenROAD flow places and routes the sequencer alone in a
-36.1 um square, with 455 um2 of cells at 45% utilisation (the flow of the CI
-run at 0f8e5a3), but it is not yet placed with the strips.
+36.1 um square, with 528 um2 of cells at 53% utilisation (the flow of the CI
+run at 1d58c17), but it is not yet placed with the strips.
 
 .. image:: group_strips_layout.png
    :width: 60%
@@ -640,7 +646,7 @@ run at 0f8e5a3), but it is not yet placed with the strips.
 The items below are open, and each stands in ``signoff/pending`` or is
 written here.
 
-- REF sits within 1.55% (tt) and 1.73% (slow) of half of V_CS, but 2.12%
+- REF sits within 1.52% (tt) and 1.82% (slow) of half of V_CS, but 2.12%
   below it at fast, against the project's 2% (row ``ref_centring``). The error
   follows the column: column 1, with fifteen absent cells, is the lowest, and
   column 3 the highest through its bit line's coupling to CS1R (design notes

@@ -865,8 +865,10 @@ working tree of this repair, not part of CI).
      - at least 0.3
      - at least 1.0, under 1.4
 
-The reads through the input chains raise ``read_power`` from 197.3 to
-199.4 uW at tt (``signoff sim`` at the working tree of this repair).
+In the CI run at 1d58c17 the input chains raise ``read_power`` from 197.3 to
+199.4 uW at tt and the standby current at fast from 7.25 to 8.42 nA, and the
+read bench's REF error at slow moves from 1.73% to 1.82% with the wrapper's
+RA 10 ps later. Every other read row is as before.
 
 8. Energy benches
 =================

@@ -53,7 +53,7 @@ The block diagram below shows one group and the shared periphery.
 ## 2. Results
 
 Table 1 gives the figures of one whole run of `.ci/run` on a clean clone with
-an empty HOME (2026-12-24, commit 0f8e5a3, 1018 s on 8 cores). The four groups are
+an empty HOME (2026-12-24, commit 1d58c17, 977 s on 8 cores). The four groups are
 drawn, and every transistor bench simulates the netlists that `signoff`
 extracts from them (capacitance only). The decoder, the phase generator and
 the header are schematics with estimated wire loads, and a column bench
@@ -72,24 +72,24 @@ as well.
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
 | wrong bits, all 64 words of the mixed pattern | 0 | 0 | 0 | 0 | read, extracted |
-| sense edge to valid DOUT, worst read and bit (ns) | at most 10 | 2.42 | 4.97 | 1.88 | read, extracted |
-| GBL above REF at sense enable, worst 1 read (mV) | at least 120 | 562 | 453 | 604 | read, extracted |
+| sense edge to valid DOUT, worst read and bit (ns) | at most 10 | 2.42 | 4.98 | 1.88 | read, extracted |
+| GBL above REF at sense enable, worst 1 read (mV) | at least 120 | 562 | 452 | 604 | read, extracted |
 | REF above GBL at sense enable, worst 0 read (mV) | at least 120 | 516 | 427 | 539 | read, extracted |
 | wake edge to first valid data (clocks) | at most 4 | 4 | 4 | 4 | read, extracted |
 | PD pin released 5 ns before an edge, to valid data (ns) | | 67.0 | 69.9 | 66.6 | read, extracted |
-| REF against half of V_CS, worst 1 read (%) | at most 2 (project) | 1.55 | 1.73 | 2.12 | read, extracted |
+| REF against half of V_CS, worst 1 read (%) | at most 2 (project) | 1.52 | 1.82 | 2.12 | read, extracted |
 | SHARE low to SPLIT high, smallest (ns) | | 0.25 | 0.46 | 0.19 | read, extracted |
 | supply power reading continuously, sequencer in d_cosim (uW) | | 169.7 | 110.9 | 232.9 | read, extracted |
-| supply power with the routed sequencer, 16 reads (uW) | at most 250 at tt | 197.3 | | | read_power, extracted |
+| supply power with the routed sequencer, 16 reads (uW) | at most 250 at tt | 199.4 | | | read_power, extracted |
 | header current into the gated rail, down (nA) | at most 500 at fast | | | 1.73 | powerdown, extracted |
-| standby supply current, down, routed sequencer included (nA) | | | | 7.25 | powerdown, extracted |
+| standby supply current, down, routed sequencer included (nA) | | | | 8.42 | powerdown, extracted |
 | sense amplifier offset sigma, 100 samples at 0.4 V (mV) | at most 10 | 6.74 | | | sa_offset, schematic |
 | misreads of one column, 100 samples, 1.5 V | 0 | | 0 | | column, extracted |
 | sense edge to valid DOUT of one column, worst of 100 samples (ns) | at most 6 (project) | | 5.23 | | column, extracted |
 | misreads of one column, 100 samples, 1.4 V (stretch) | 0 | | 0 | | column, extracted |
 | sense edge to valid DOUT of one column at 1.4 V, worst of 100 samples (ns) | at most 10 (stretch) | | 8.52 | | column, extracted |
 | GBL above REF and REF above GBL of one column, 1 and 0 reads (mV) | at least 120 (project) | | 461, 431 | | column, extracted |
-| BL, GBL and CS0 spread at the end of share (mV) | at most 10 (project) | | 7.48 | | column, extracted |
+| BL, GBL and CS0 spread at the end of share (mV) | at most 10 (project) | | 7.50 | | column, extracted |
 | model against transistors, sense difference, worst of 8 reads (mV) | at most 15 | 3.32 | 2.51 | 2.64 | model against extracted |
 | smallest MIM capacitor of group 0 (fF) | at least 20 (project) | 26.6 | 31.3 | 22.5 | model_spread, extracted |
 | CLK to RD1, RD2 and RA of the routed sequencer (ns) | at most 1.30 (project) | 0.76 | 1.77 | 0.59 | sequencer_timing, kit cells |
@@ -97,14 +97,14 @@ as well.
 | failures of the sequencer's logic bench (163 reads) | 0 | 0 | | | logic, Icarus |
 | outputs unknown after reset, PD high from time 0 | 0 | 0 | | | logic, Icarus |
 | violations after detailed routing | 0 | 0 | | | flow, sky130hd |
-| worst set-up and hold slack, slow library, 5% derate (ns) | at least 0 | | 0.043, 0.133 | | flow, sky130hd |
-| worst set-up and hold slack, fast library, 5% derate (ns) | at least 0 | | | 1.720, 0.067 | flow, sky130hd |
+| worst set-up and hold slack, slow library, 5% derate (ns) | at least 0 | | 0.037, 0.701 | | flow, sky130hd |
+| worst set-up and hold slack, fast library, 5% derate (ns) | at least 0 | | | 1.656, 0.067 | flow, sky130hd |
 
 The REF row misses its 2% at fast (2.12% on column 1 of every group), and
 the sequencer's clock-to-output row misses its 1.30 ns at slow (1.77 ns from
 CLK to RA), and both stand in `signoff/pending` (design notes 2.7, 5.11 and
 7.9). The split is armed half a clock ahead, so no sequencer output lies in
-the sense path, and the sense edge reaches valid DOUT in 4.97 ns at slow on
+the sense path, and the sense edge reaches valid DOUT in 4.98 ns at slow on
 the whole macro. The column rows at slow take the worst of 100 mismatch
 samples. The power row is judged on `read_power`, the whole macro with the
 routed sequencer, because the read bench's d_cosim sequencer draws no supply
