@@ -361,7 +361,7 @@ caught. The routed sequencer takes 1.77 ns from CLK to RA at slow on
 transistors, against the 1.30 ns project row, which stands in
 ``signoff/pending``. With RD and A valid from 2 ns before each READ1 edge to
 0 ns after it, the routed sequencer on transistors took every read request
-and address right at the three corners, and at every crossing of section 5.3.
+and address right at the three corners (section 5.3 gives the crossings).
 
 At 1.4 V every column sample read correctly, and the slowest took 8.52 ns
 from the sense edge to DOUT, inside the 10 ns aim of that supply.
